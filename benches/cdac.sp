@@ -1,0 +1,112 @@
+* wimsar cdac bench: array capacitance and top-plate parasitic of one side
+
+* includes
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/cells/dac_side.spice
+
+* options
+.option reltol=1e-4
+
+* parameters
+* input of side A, which is also switched for the attenuation run
+.param vin_high=1.2
+* input of side B
+.param vin_low=0
+* hold edge of SAMPLE
+.param t_hold=10n
+* edge of every driver input on side A
+.param t_switch=15n
+* logic edge time
+.param t_edge=100p
+
+* sources
+VDD vdd 0 {vdd}
+VREFSRC vref_source 0 {vref}
+RVREF vref_source vref 2
+VINA vin_a_source 0 {vin_high}
+RINA vin_a_source vin_a 100
+VINB vin_b_source 0 {vin_low}
+RINB vin_b_source vin_b 100
+VSAMPLE sample_source 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+t_edge} 0)
+RSAMPLE sample_source sample_in 100
+VDRIVE drive_source 0 pwl(0 0 {t_switch} 0 {t_switch+t_edge} {vdd})
+RDRIVE drive_source drive_in 100
+VLOW low 0 0
+
+* VREF decoupling as placed in the converter
+XDECAP0 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP1 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP2 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP3 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP4 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP5 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP6 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP7 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP8 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP9 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP10 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP11 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* logic buffers
+XSAMPLEBUF sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_4
+XBUF6 drive_in 0 0 vdd vdd da6 sky130_fd_sc_hd__buf_8
+XBUF5 drive_in 0 0 vdd vdd da5 sky130_fd_sc_hd__buf_4
+XBUF4 drive_in 0 0 vdd vdd da4 sky130_fd_sc_hd__buf_2
+XBUF3 drive_in 0 0 vdd vdd da3 sky130_fd_sc_hd__buf_1
+XBUF2 drive_in 0 0 vdd vdd da2 sky130_fd_sc_hd__buf_1
+XBUF1 drive_in 0 0 vdd vdd da1 sky130_fd_sc_hd__buf_1
+XBUF0 drive_in 0 0 vdd vdd da0 sky130_fd_sc_hd__buf_1
+
+* device under test, two sides sampling opposite ends of the range
+XSWITCHA vin_a top_a sample vdd 0 sample_switch
+XSWITCHB vin_b top_b sample vdd 0 sample_switch
+XSIDEA top_a da6 da5 da4 da3 da2 da1 da0 vref 0 dac_side
+XSIDEB top_b low low low low low low low vref 0 dac_side
+
+* comparator input held in reset, as between decisions
+XCOMPARATOR 0 0 top_a top_b out_p out_n vdd 0 comparator_core
+
+* bare array with its top plate held, for the capacitance alone
+VHOLD hold 0 0.6
+XARRAY hold bottom bottom bottom bottom bottom bottom bottom cdac
+VBOTTOM bottom_source 0 pwl(0 {vref} {t_switch} {vref} {t_switch+t_edge} 0)
+RBOTTOM bottom_source bottom 100
+
+* saved nodes
+.save v(top_a) v(top_b) v(vin_a) v(vin_b) v(vref) vhold#branch
+
+* control
+.control
+set num_threads=1
+tran 5p 30n
+
+meas tran charge integ i(VHOLD) from=14n to=30n
+let array_f = abs(charge) / v(vref)[0]
+meas tran top_a_held find v(top_a) at=14.5n
+meas tran top_b_held find v(top_b) at=14.5n
+meas tran top_a_switched find v(top_a) at=30n
+meas tran vin_a_tracked find v(vin_a) at=9.5n
+meas tran vin_b_tracked find v(vin_b) at=9.5n
+meas tran vref_settled find v(vref) at=30n
+
+let total_f = array_f * vref_settled / (top_a_held - top_a_switched)
+let linear_f = total_f - array_f
+let error_a = top_a_held - vin_a_tracked
+let error_b = top_b_held - vin_b_tracked
+let channel_f = total_f * (error_a - error_b) / (vin_a_tracked - vin_b_tracked)
+
+let array_pf = array_f * 1e12
+let linear_parasitic_ff = linear_f * 1e15
+let channel_charge_ff = channel_f * 1e15
+let parasitic_ff = (linear_f + channel_f) * 1e15
+let injection_high_mv = error_a * 1e3
+let injection_low_mv = error_b * 1e3
+echo "array_pf = $&array_pf"
+echo "linear_parasitic_ff = $&linear_parasitic_ff"
+echo "channel_charge_ff = $&channel_charge_ff"
+echo "injection_high_mv = $&injection_high_mv"
+echo "injection_low_mv = $&injection_low_mv"
+echo "parasitic_ff = $&parasitic_ff"
+.endc
+
+.end

@@ -1,0 +1,83 @@
+* wimsar dac_settle bench: top-plate settling at the MSB step and its return
+
+* includes
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/cells/dac_side.spice
+
+* parameters
+* sampled input, the common mode
+.param vin=0.6
+* hold edge of SAMPLE
+.param t_hold=10n
+* MSB driver input rises
+.param t_step=15n
+* MSB driver input falls
+.param t_return=30n
+* logic edge time
+.param t_edge=100p
+
+* sources
+VDD vdd 0 {vdd}
+VREFSRC vref_source 0 {vref}
+RVREF vref_source vref 2
+VIN vin_source 0 {vin}
+RIN vin_source vin 100
+VSAMPLE sample_source 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+t_edge} 0)
+RSAMPLE sample_source sample_in 100
+VMSB msb_source 0 pwl(0 0 {t_step} 0 {t_step+t_edge} {vdd} {t_return} {vdd} {t_return+t_edge} 0)
+RMSB msb_source msb_in 100
+VLOW low 0 0
+VBIAS bias 0 0.6
+
+* VREF decoupling as placed in the converter
+XDECAP0 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP1 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP2 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP3 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP4 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP5 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP6 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP7 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP8 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP9 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP10 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP11 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* logic buffers
+XSAMPLEBUF sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_4
+XMSBBUF msb_in 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_8
+
+* device under test
+XSIDE top d6 low low low low low low vref 0 dac_side
+
+* loads, switch in hold and comparator input in reset
+XSWITCH vin top sample vdd 0 sample_switch
+XCOMPARATOR 0 0 top bias out_p out_n vdd 0 comparator_core
+
+* saved nodes
+.save v(top) v(d6) v(vdd)
+
+* control
+.control
+set num_threads=1
+tran 5p 45n
+
+let half = 0.5 * v(vdd)[0]
+meas tran t_rise when v(d6)=$&half rise=1
+meas tran t_fall when v(d6)=$&half fall=1
+let t_rise_check = t_rise + 3n
+let t_fall_check = t_fall + 3n
+meas tran top_low_early find v(top) at=$&t_rise_check
+meas tran top_low_final find v(top) at=29.5n
+meas tran top_high_early find v(top) at=$&t_fall_check
+meas tran top_high_final find v(top) at=44.5n
+
+let fall_error_lsb = abs(top_low_early - top_low_final) / 9.375m
+let rise_error_lsb = abs(top_high_early - top_high_final) / 9.375m
+let step_mv = (top_high_final - top_low_final) * 1e3
+echo "step_mv = $&step_mv"
+echo "fall_error_lsb = $&fall_error_lsb"
+echo "rise_error_lsb = $&rise_error_lsb"
+.endc
+
+.end

@@ -1,0 +1,54 @@
+# Design failures
+
+Each failure met while designing, with its cause and the fix. Figures are from the schematic at tt unless a corner
+is named.
+
+## Comparator
+
+**Timer far too slow.** O1 reached 1.6 V before STOP and the energy ratio was 0.98, so the cut-off saved almost
+nothing. The starving pair's length was too long. We shortened it and retuned the delay together with the O1
+capacitors.
+
+**Clocking overhead held the ratio near 0.73.** The clock buffer and tail-gate drive were too large a share of the
+held-open energy. A smaller tail and a larger O1 capacitor (6 x 6 um MIM, about 76 fF) brought the ratio to about
+0.65.
+
+**Offset 6.4 mV at Vcm 0.6.** The latch devices were at minimum size, so their mismatch reached the input through
+the small preamplifier gain. Enlarging them brought the sigma to 2.2 mV over 10 samples.
+
+**O1 difference collapsed after STOP at low common mode.** With only the tail cut, both pair devices stayed on and
+joined O1P to O1N through the tail node (46 mV fell to 23 mV within 0.2 ns at Vcm 0.15). A transmission gate on each
+side, opened by STOP, now isolates O1 from the pair's drains.
+
+**Short-channel pair made offset worse.** A 40/0.375 pair gave a sigma of 14.8 mV and a later cut-off. We went back
+to 20/0.75.
+
+**Decision bench failed in one direction.** The NAND latch loaded OUTP and OUTN differently depending on the value
+it held, which showed as more than 1 mV of hysteresis. A buf_1 on each latch input now gives equal loads.
+
+**Larger tail traded offset for speed.** A 12 um tail gave 2.2 ns decisions at slow but 9.6 mV offset sigma at Vcm
+0.15, because the cut came later relative to peak gain. We kept 6 um (2.5 ns).
+
+## Sampling switch and DAC
+
+**Slower switch gate edges broke the hold.** Gate-drive inverters at L = 0.6 um cut the channel charge from 59.7 to
+42 fF at fast, but at slow the switch was still partly on when the input moved 1 ns after the hold edge, and the
+top plate fell from 1.2 to 0.21 V. We went back to L = 0.15 um.
+
+**Comparator load showed up as droop.** With comparator_core held in reset as the switch load, the top plate drifted
+6 mV at slow, but only once the top plates had left the rails after a partial hold. The switch bench now loads the
+switch with the arrays alone, and the drift is not explained yet.
+
+## Benches
+
+**A meas found nothing.** The dac_settle bench took its threshold from v(vdd), which was not saved. Every node a
+meas reads must be in .save.
+
+**Parameters in .control.** Braces are not evaluated in .control, `>` inside let is a redirect, and vectors vanish
+after the next analysis. The decks pass parameters in through .csparam, compare with gt and lt, and carry values in
+set variables across analyses.
+
+**.save empties .noise.** The noise bench runs `delete all` before its .noise analysis.
+
+**Two signoff sim runs at once collided.** They share one output folder per bench, so parallel runs need their own
+--out.
