@@ -85,90 +85,8 @@ xloaddone done 0 0 vdd_bench vdd_bench loaddone sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 tran 50p 1030n
-
-let half = 0.5*v(vdd)[0]
-let input = v(inp_source) - v(inn_source)
-let lsb = 2*v(vref_source)[0]/256
-let failures = 0
-
-* codes at the middle of each DONE pulse
-let worst = 0
-let index = 1
-repeat 10
-  let done_rise = -1
-  let done_fall = -1
-  meas tran done_rise when v(done)=half rise=$&index
-  meas tran done_fall when v(done)=half fall=$&index
-  if done_rise lt 0 or done_fall lt done_rise
-    let failures = failures + 1
-    let index = index + 1
-    continue
-  end
-  let tread = 0.5*(done_rise + done_fall)
-  let code = 0
-  foreach name data7 data6 data5 data4 data3 data2 data1 data0
-    let level = -1e3
-    meas tran level find v($name) at=$&tread
-    if level lt -1
-      let failures = failures + 1
-    end
-    let code = 2*code + (level gt half)
-  end
-  let vid = -1e3
-  meas tran vid find input at=$&done_rise
-  if vid lt -10
-    let failures = failures + 1
-  end
-  let ideal = floor(vid/lsb) + 128
-  let ideal = ideal*(ideal gt 0)
-  let ideal = ideal - (ideal - 255)*(ideal gt 255)
-  let error = abs(code - ideal)
-  if error gt worst
-    let worst = error
-  end
-  echo "conversion $&index code $&code ideal $&ideal error $&error"
-  let index = index + 1
-end
-
-* delay from the CLK pin to the MSB driver input
-let msb = v(xadc.dp6) + v(xadc.dn6)
-let sample_fall = -1
-let edge4 = -1
-let msb_rise = -1
-meas tran sample_fall when v(xadc.sample)=half fall=1
-meas tran edge4 when v(clk)=half rise=1 td=$&sample_fall
-meas tran msb_rise when msb=half rise=1 td=$&edge4
-if sample_fall lt 0 or edge4 lt sample_fall or msb_rise lt edge4
-  let failures = failures + 1
-end
-let dac_delay = (msb_rise - edge4)/1n
-
-* VREF at the start of each evaluation
-let droop = 0
-let index = 1
-repeat 80
-  let evaluate = -1
-  let level = -1e3
-  meas tran evaluate when v(xadc.clkc)=half rise=$&index
-  meas tran level find v(vref) at=$&evaluate
-  if evaluate lt 0 or level lt -1
-    let failures = failures + 1
-  end
-  let sag = v(vref_source)[0] - level
-  if sag gt droop
-    let droop = sag
-  end
-  let index = index + 1
-end
-let droop_lsb = droop/lsb
-
-if failures gt 0
-  echo "$&failures measurements failed, so no figure is printed"
-else
-  echo "worst_error_lsb = $&worst"
-  echo "dac_delay_ns = $&dac_delay"
-  echo "vref_droop_lsb = $&droop_lsb"
-end
 .endc
+
+.include $ROOT/benches/measure/conversion.ctl
 
 .end

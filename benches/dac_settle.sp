@@ -61,23 +61,8 @@ XCOMPARATOR 0 0 top bias out_p out_n vdd 0 comparator_core
 .control
 set num_threads=1
 tran 5p 45n
-
-let half = 0.5 * v(vdd)[0]
-meas tran t_rise when v(d6)=$&half rise=1
-meas tran t_fall when v(d6)=$&half fall=1
-let t_rise_check = t_rise + 3n
-let t_fall_check = t_fall + 3n
-meas tran top_low_early find v(top) at=$&t_rise_check
-meas tran top_low_final find v(top) at=29.5n
-meas tran top_high_early find v(top) at=$&t_fall_check
-meas tran top_high_final find v(top) at=44.5n
-
-let fall_error_lsb = abs(top_low_early - top_low_final) / 9.375m
-let rise_error_lsb = abs(top_high_early - top_high_final) / 9.375m
-let step_mv = (top_high_final - top_low_final) * 1e3
-echo "step_mv = $&step_mv"
-echo "fall_error_lsb = $&fall_error_lsb"
-echo "rise_error_lsb = $&rise_error_lsb"
 .endc
+
+.include $ROOT/benches/measure/dac_settle.ctl
 
 .end

@@ -72,27 +72,7 @@ set num_threads=1
 option klu
 let tstop = tfirst + 7*tclk
 tran 10p $&tstop
-
-let half = 0.5*vsup
-let tstart = tfirst + tclk - 1e-9
-let tend = tfirst + 7*tclk - 1e-9
-meas tran qa integ i(VDDA) from=$&tstart to=$&tend
-meas tran qb integ i(VDDB) from=$&tstart to=$&tend
-let ea = -qa*vsup/6
-let eb = -qb*vsup/6
-let energy_ratio = ea/eb
-let comparator_fj = ea*1e15
-let open_fj = eb*1e15
-echo "comparator_fj = $&comparator_fj"
-echo "open_fj = $&open_fj"
-echo "energy_ratio = $&energy_ratio"
-
-* O1 common mode at the first measured cut-off
-meas tran tcut when v(xa.stop)=$&half rise=2
-meas tran o1p find v(xa.xcore.o1p) at=$&tcut
-meas tran o1n find v(xa.xcore.o1n) at=$&tcut
-let o1_cm_stop_v = 0.5*(o1p + o1n)
-echo "o1_cm_stop_v = $&o1_cm_stop_v"
 .endc
 
+.include $ROOT/benches/measure/energy.ctl
 .end

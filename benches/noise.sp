@@ -57,42 +57,10 @@ HN out hp VHN -1
 .save v(clkc) v(xt.stop) v(xt.xcore.tailg) v(xt.xcore.o1p) v(xt.xcore.o1n) v(out)
 
 * control
-.csparam tclk={tclk}
-.csparam tfirst={tfirst}
-.csparam vsup={vdd}
 .control
 set num_threads=1
 option sparse
-let half = 0.5*vsup
-let tend = tfirst + 0.5*tclk
-tran 10p $&tend
-
-* integration time from tail on to STOP
-meas tran ton when v(xt.xcore.tailg)=$&half fall=1
-meas tran tcut when v(xt.stop)=$&half rise=1
-meas tran o1p find v(xt.xcore.o1p) at=$&tcut
-meas tran o1n find v(xt.xcore.o1n) at=$&tcut
-let tint = tcut - ton
-let fmax = 0.5/tint
-let hold = 0.25*(o1p + o1n)
-set fmax = "$&fmax"
-set hold = "$&hold"
-let tint_ns = tint*1e9
-echo "tint_ns = $&tint_ns"
-echo "o1_hold_v = $&hold"
-
-alter @VHP[dc] = $hold
-alter @VHN[dc] = $hold
-op
-let pair_overdrive_mv = 1000*(abs(@m.xn.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xn.xminp.msky130_fd_pr__pfet_01v8_lvt[vth]))
-echo "pair_overdrive_mv = $&pair_overdrive_mv"
-
-* .save limits the transient only
-delete all
-noise v(out) VIP dec 20 1k $fmax
-setplot noise2
-let noise_mv_rms = 1000*inoise_total
-echo "noise_mv_rms = $&noise_mv_rms"
 .endc
 
+.include $ROOT/benches/measure/noise.ctl
 .end

@@ -41,50 +41,10 @@ XLOAD dec vss vss vddx vddx decb sky130_fd_sc_hd__inv_1
 .save v(dec)
 
 * control
-.csparam tclk={tclk}
-.csparam tfirst={tfirst}
-.csparam vsup={vdd}
 .control
 set num_threads=1
 option klu
-let half = 0.5*vsup
-let tread = tfirst + 0.5*tclk - 0.2e-9
-let tstop = tread + 0.1e-9
-
-* decisions at both ends of the range must differ
-set lo = -0.06
-set hi = 0.06
-alterparam vid = $lo
-reset
-tran 10p $&tstop
-meas tran declo find v(dec) at=$&tread
-set declo = "$&declo"
-alterparam vid = $hi
-reset
-tran 10p $&tstop
-meas tran dechi find v(dec) at=$&tread
-let ok = (dechi gt half) and ($declo lt half)
-
-* halve the interval 12 times, 30 uV resolution
-if ok
-  repeat 12
-    let mid = 0.5*($lo + $hi)
-    set mid = "$&mid"
-    alterparam vid = $mid
-    reset
-    tran 10p $&tstop
-    meas tran decmid find v(dec) at=$&tread
-    if decmid gt half
-      set hi = "$mid"
-    else
-      set lo = "$mid"
-    end
-  end
-  let offset_mv = 500*($lo + $hi)
-  echo "offset_mv = $&offset_mv"
-else
-  echo "offset search failed: no flip between $lo and $hi V"
-end
 .endc
 
+.include $ROOT/benches/measure/offset.ctl
 .end

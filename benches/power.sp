@@ -74,43 +74,8 @@ xloaddone done 0 0 vdd_bench vdd_bench loaddone sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 tran 50p 530n
-
-let half = 0.5*v(vdd)[0]
-let failures = 0
-
-* window from the second conversion's SAMPLE rise to the sixth's, four whole conversions
-* The td skips a rise that the start-up from a low operating point can give.
-let start = -1
-let stop = -1
-meas tran start when v(xadc.sample)=half rise=1 td=20n
-meas tran stop when v(xadc.sample)=half rise=5 td=20n
-if start lt 0 or stop lt start
-  let failures = failures + 1
-end
-let conversions = 4
-
-let supply_power = -v(vdd)*i(vsupply)
-let reference_power = -v(vref)*i(vreference)
-let supply_energy = -1
-let reference_energy = -1
-meas tran supply_energy integ supply_power from=$&start to=$&stop
-meas tran reference_energy integ reference_power from=$&start to=$&stop
-if supply_energy lt 0 or reference_energy lt 0
-  let failures = failures + 1
-end
-
-let window = stop - start
-let vdd_power = supply_energy/window/1u
-let analog_power = (supply_energy + reference_energy)/window/1u
-let vref_energy = reference_energy/conversions/1p
-
-if failures gt 0
-  echo "$&failures measurements failed, so no figure is printed"
-else
-  echo "analog_power_uw = $&analog_power"
-  echo "vdd_power_uw = $&vdd_power"
-  echo "vref_energy_pj = $&vref_energy"
-end
 .endc
+
+.include $ROOT/benches/measure/power.ctl
 
 .end

@@ -57,29 +57,8 @@ XSIDEB top_b low low low low low low low vref 0 dac_side
 * control
 .control
 set num_threads=1
-dc VSWEEP 0 1.2 0.02
-let ron = (v(vin_sweep) - v(top_sweep)) / (-i(vdelta))
-meas dc ron_max_ohm max ron
-meas dc ron_min_ohm min ron
-let ron_spread_ohm = ron_max_ohm - ron_min_ohm
-echo "ron_max_ohm = $&ron_max_ohm"
-echo "ron_min_ohm = $&ron_min_ohm"
-echo "ron_spread_ohm = $&ron_spread_ohm"
-
-tran 20p 88n
-meas tran top_a_start find v(top_a) at=13n
-meas tran top_a_end find v(top_a) at=88n
-meas tran top_b_start find v(top_b) at=13n
-meas tran top_b_end find v(top_b) at=88n
-let droop_a_lsb = abs(top_a_end - top_a_start) / 9.375m
-let droop_b_lsb = abs(top_b_end - top_b_start) / 9.375m
-let droop_lsb = droop_a_lsb
-if droop_b_lsb > droop_a_lsb
-  let droop_lsb = droop_b_lsb
-end
-echo "droop_high_lsb = $&droop_a_lsb"
-echo "droop_low_lsb = $&droop_b_lsb"
-echo "droop_lsb = $&droop_lsb"
 .endc
+
+.include $ROOT/benches/measure/switch.ctl
 
 .end

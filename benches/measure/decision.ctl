@@ -1,0 +1,100 @@
+* offset search, then decision time 1 mV beyond the trip point
+
+.csparam tclk={tclk}
+.csparam tfirst={tfirst}
+.csparam vsup={vdd}
+.control
+let half = 0.5*vsup
+let low = 0.1*vsup
+let tread = tfirst + 0.5*tclk - 0.2e-9
+let tstop = tread + 0.1e-9
+
+* decisions at both ends of the range must differ
+set lo = -0.06
+set hi = 0.06
+alterparam vid = $lo
+reset
+tran 10p $&tstop
+meas tran declo find v(dec) at=$&tread
+set declo = "$&declo"
+alterparam vid = $hi
+reset
+tran 10p $&tstop
+meas tran dechi find v(dec) at=$&tread
+let ok = (dechi gt half) and ($declo lt half)
+
+* halve the interval 12 times, 30 uV resolution
+if ok
+  repeat 12
+    let mid = 0.5*($lo + $hi)
+    set mid = "$&mid"
+    alterparam vid = $mid
+    reset
+    tran 10p $&tstop
+    meas tran decmid find v(dec) at=$&tread
+    if decmid gt half
+      set hi = "$mid"
+    else
+      set lo = "$mid"
+    end
+  end
+  let offset_mv = 500*($lo + $hi)
+  echo "offset_mv = $&offset_mv"
+  set trip = "$&offset_mv"
+  let tend = tfirst + 1.5*tclk
+  set tend = "$&tend"
+
+* 1 mV above the trip point after a low decision
+  alterparam timed = 1
+  let va = $trip*1e-3 - 0.05
+  let vb = $trip*1e-3 + 0.001
+  alterparam vida = $&va
+  alterparam vidb = $&vb
+  reset
+  tran 10p $tend
+  let tedge = -1
+  let tdec = -1
+  meas tran tedge when v(clkc)=$&half rise=2
+  meas tran tdec when v(dec)=$&half rise=1 from=$&tedge
+  let decision_ns = (tdec - tedge)*1e9
+  set rise_ns = "$&decision_ns"
+
+* input pair overdrive 100 ps after the tail gate is fully down
+  let ttail = -1
+  let vgs = -1e3
+  let vth = -1e3
+  meas tran ttail when v(xdut.xcore.tailg)=$&low fall=2
+  let tpair = ttail + 0.1e-9
+  meas tran vgs find @m.xdut.xcore.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs] at=$&tpair
+  meas tran vth find @m.xdut.xcore.xminp.msky130_fd_pr__pfet_01v8_lvt[vth] at=$&tpair
+  let pair_overdrive_mv = 1000*(abs(vgs) - abs(vth))
+  set overdrive_mv = "$&pair_overdrive_mv"
+  let failures = (tedge lt 0) + (tdec lt tedge) + (ttail lt tedge) + (vgs lt -100) + (vth lt -100)
+  set failures = "$&failures"
+
+* 1 mV below the trip point after a high decision
+  let va = $trip*1e-3 + 0.05
+  let vb = $trip*1e-3 - 0.001
+  alterparam vida = $&va
+  alterparam vidb = $&vb
+  reset
+  tran 10p $tend
+  let tedge = -1
+  let tdec = -1
+  meas tran tedge when v(clkc)=$&half rise=2
+  meas tran tdec when v(dec)=$&half fall=1 from=$&tedge
+  let failures = $failures + (tedge lt 0) + (tdec lt tedge)
+  let decision_ns = (tdec - tedge)*1e9
+  set fall_ns = "$&decision_ns"
+
+  if failures gt 0
+    echo "$&failures decision measurements failed, so no decision figure is printed"
+  else
+    echo "decision_ns = $rise_ns"
+    echo "pair_overdrive_mv = $overdrive_mv"
+    echo "decision_ns = $fall_ns"
+  end
+else
+  echo "offset search failed: no flip between $lo and $hi V"
+end
+.endc

@@ -1,0 +1,23 @@
+dac_settle measurement, top plate settling 2 LSB after the fall and 0.5 LSB after the rise
+
+* expectations
+* expect step_mv 600 0.1
+* expect fall_error_lsb 2 0.01
+* expect rise_error_lsb 0.5 0.01
+
+* parameters
+.param vref=1.2
+
+* sources
+VDD vdd 0 1.8
+VMSB d6 0 pwl(0 0 16n 0 16.1n 1.8 31n 1.8 31.1n 0)
+VTOP top 0 pwl(0 0.6 16.05n 0.6 16.15n 0.05 19.05n 0.01875 25n 0 31.05n 0 31.15n 0.55 34.05n 0.5953125 40n 0.6)
+
+.control
+set num_threads=1
+tran 10p 45n
+.endc
+
+.include ../../benches/measure/dac_settle.ctl
+
+.end

@@ -52,3 +52,13 @@ set variables across analyses.
 
 **Two signoff sim runs at once collided.** They share one output folder per bench, so parallel runs need their own
 --out.
+
+**Noise read low.** The .noise sweep ran at 20 points a decade from 1 kHz, and ngspice ends such a sweep at the last
+grid point at or below its stop frequency, so the integral stopped short of 1/(2 T_int) and noise_mv_rms read 2.6 %
+low at tt and up to 5.6 % low elsewhere. The sweep now starts six decades below the stop frequency, so its last
+point is the stop frequency itself. The case noise_window holds it.
+
+**Figures printed from broken inputs.** With a flat supply current the energy bench printed a ratio of 0.06, with no
+second decision the decision bench still printed the pair overdrive, and with no cut-off the noise bench printed an
+overdrive from a hold level it never applied. Each measurement now counts its failed steps and prints its figures
+only when none failed. The cases in tests/cases hold each of these.
