@@ -37,7 +37,10 @@ First review
        and no timer.
      - energy bench at tt (row energy_ratio), o1_cm_stop_v printed
      - Ratio 0.647 at Vcm 0.6 and 0.572 at 0.15 (limit 0.75). O1 common mode at STOP 0.825 V and 0.652 V at tt
-       (bound 1.1 V at Vcm 0.6). The lower bound at every corner is not shown yet (listed in signoff/pending).
+       (bound 1.1 V at Vcm 0.6). Lower bound, from ``signoff sim ... energy`` at each corner and an operating
+       point of the latch NMOS: met at Vcm 0.6 (0.825, 0.905 and 0.715 V at tt, slow and fast), missed at Vcm
+       0.075 and 0.005 (0.620 to 0.647 V against 0.666 V at tt and 0.739 V at slow, 0.529 and 0.542 V against
+       0.601 V at fast). Listed in signoff/pending.
    * - DR3
      - The sampling gate has a dead band at slow for inputs between 0.7 and 1.2 V.
      - high
@@ -116,8 +119,10 @@ Second review
      - high
      - STOP also opens a transmission gate between each pair drain and its O1 node.
      - offset bench at Vcm 0.075 and 0.005 V (row offset_low_common_mode, 10 samples)
-     - Before the fix the O1 difference halved within 0.2 ns at Vcm 0.15. After it every search converged at
-       tt and fast at both common modes with 5 samples, sigma 0.9 to 1.2 mV.
+     - Confirmed: before the fix the O1 difference halved within 0.2 ns at Vcm 0.15. After it the sigma over 10
+       samples is 4.5 and 5.1 mV at tt and 4.2 and 4.8 mV at fast (Vcm 0.075 and 0.005), but 15.6 and 23.0 mV
+       at slow, where the cut comes with O1 only 45 to 60 mV above the latch NMOS threshold (DR2's lower
+       bound). Open at slow and listed in signoff/pending.
    * - 3
      - The sampling switch's channel charge at turn-off rises with the input and acts as some 55 fF more
        top-plate parasitic, which breaks the gain budget at fast.

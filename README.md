@@ -33,7 +33,7 @@ resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). Rows marked ope
 | Decision time, 1 mV beyond offset (ns, 30 samples) | 3 | | 2.52 | | met |
 | Energy ratio, Vcm 0.6 / 0.15 | 0.75 | 0.647 / 0.572 | | | met |
 | Analog power at 10 MS/s (uW) | 150 | 141.6 | | | met |
-| Input-referred noise, .noise estimate, Vcm 0.6 / 0.15 (mV rms) | 1.5 | 0.21 / 0.33 | 0.11 / 0.18 | 0.39 / 0.58 | met |
+| Input-referred noise, .noise estimate, Vcm 0.6 / 0.15 (mV rms) | 1.5 | 0.22 / 0.36 | 0.11 / 0.19 | 0.42 / 0.65 | met |
 | Switch on-resistance spread (ohm) | 100 | 399 | 1792 | 182 (394 at 1.62 V) | open |
 | Hold droop over 75 ns (LSB) | 0.25 | 0.00006 | 0.000003 | 0.011 | met |
 | DAC settling 3 ns after the MSB step, fall / rise (LSB) | 0.25 | 0.073 / 0.003 | 0.011 / 0 | 0.050 / 0.190 | met |
@@ -45,9 +45,9 @@ resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). Rows marked ope
 The stretch energy ratio of 0.5 is missed (0.572 at best). The VREF energy is 3.63 pJ a conversion at tt, and the
 comparator draws 0.88 pJ a decision against 1.36 pJ for its held-open variant at Vcm 0.6.
 
-Run times at one corner on one core: conversion about 5 minutes, power about 3 minutes, offset about 4 s a sample,
-decision about 5 s a sample, energy 5 s, noise 1.4 s, cdac 30 s, switch 15 s a run and dac_settle 15 s. The whole
-`signoff run` took 10.5 minutes on 8 cores.
+Run times at one corner on one core (`signoff sim` under `time`, CPU time): conversion 3.6 minutes, power 2.1
+minutes, offset about 3 s a sample, decision about 4 s a sample, energy 5 s, noise 1.4 s, cdac 30 s, switch 15 s a run and
+dac_settle 15 s. The whole of `.ci/run` on a clean clone took 5.6 minutes on 8 cores, 5.3 of them in `signoff run`.
 
 ## Blocks
 

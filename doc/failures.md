@@ -29,6 +29,12 @@ it held, which showed as more than 1 mV of hysteresis. A buf_1 on each latch inp
 **Larger tail traded offset for speed.** A 12 um tail gave 2.2 ns decisions at slow but 9.6 mV offset sigma at Vcm
 0.15, because the cut came later relative to peak gain. We kept 6 um (2.5 ns).
 
+**Offset at the lowest common modes at slow, not fixed yet.** With the isolation gates the offset sigma at Vcm 0.075
+and 0.005 V was 4.2 to 5.1 mV at tt and fast, but 15.6 and 23.0 mV at slow (10 samples). The likely cause: at slow
+the timer cuts the preamplifier when the O1 common mode is 0.634 to 0.647 V, only 45 to 60 mV above the 0.589 V
+threshold of the latch NMOS, so the latch's own mismatch decides. A longer cut-off delay at low common mode has not
+been tried yet; the row is on the pending list.
+
 ## Sampling switch and DAC
 
 **Slower switch gate edges broke the hold.** Gate-drive inverters at L = 0.6 um cut the channel charge from 59.7 to
