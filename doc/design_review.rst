@@ -26,7 +26,7 @@ First review
      - Both the preamplifier pair and the timer's starving pair are pfet_01v8_lvt, and STOP turns the tail off
        through its gate with no series device.
      - decision bench at slow (row decision_time), pair overdrive printed by the decision and noise benches
-     - decision_ns 2.38 to 2.52 ns over 30 samples (limit 3). Pair overdrive 164 to 168 mV at the start of
+     - decision_ns 2.38 to 2.52 ns over 30 samples (limit 3). Pair overdrive 164 to 169 mV at the start of
        evaluation, 220 mV in the noise bench's operating point at slow and Vcm 0.6. Met on the schematic, not
        yet on the extracted layout.
    * - DR2
