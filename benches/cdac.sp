@@ -3,6 +3,7 @@
 * includes
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/dac_side.spice
+.include $ROOT/cells/vref_decap.spice
 
 * options
 .option reltol=1e-4
@@ -34,18 +35,7 @@ RDRIVE drive_source drive_in 100
 VLOW low 0 0
 
 * VREF decoupling as placed in the converter
-XDECAP0 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP1 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP2 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP3 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP4 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP5 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP6 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP7 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP8 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP9 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP10 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XDECAP11 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XDECAP vref 0 vref_decap
 
 * logic buffers
 XSAMPLEBUF sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__buf_4

@@ -14,21 +14,7 @@ xdacn TOPN dn6 dn5 dn4 dn3 dn2 dn1 dn0 VREF VSS dac_side
 xcomparator clkc TOPP TOPN dec VDD VSS comparator
 
 * VREF decoupling
-* twelve nfet_01v8 gates of 50 x 4 um, about 20 pF
-* The MSB step draws about 1.2 pC. With this the dip is near 10 mV and gone within a nanosecond, long
-* before the next evaluation.
-xdecap0 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap1 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap2 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap3 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap4 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap5 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap6 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap7 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap8 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap9 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap10 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xdecap11 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdecap VREF VSS vref_decap
 
 * clock, reset and decision into the logic
 * smallest cells that do the job, because these toggle every CLK cycle

@@ -1,46 +1,15 @@
 * offset search, then decision time 1 mV beyond the trip point
 
-.csparam tclk={tclk}
-.csparam tfirst={tfirst}
-.csparam vsup={vdd}
+* levels made before any analysis, so that they outlive the search's analyses
 .control
 let half = 0.5*vsup
 let low = 0.1*vsup
-let tread = tfirst + 0.5*tclk - 0.2e-9
-let tstop = tread + 0.1e-9
+.endc
 
-* decisions at both ends of the range must differ
-set lo = -0.06
-set hi = 0.06
-alterparam vid = $lo
-reset
-tran 10p $&tstop
-meas tran declo find v(dec) at=$&tread
-set declo = "$&declo"
-alterparam vid = $hi
-reset
-tran 10p $&tstop
-meas tran dechi find v(dec) at=$&tread
-let ok = (dechi gt half) and ($declo lt half)
+.include offset.ctl
 
-* halve the interval 12 times, 30 uV resolution
-if ok
-  repeat 12
-    let mid = 0.5*($lo + $hi)
-    set mid = "$&mid"
-    alterparam vid = $mid
-    reset
-    tran 10p $&tstop
-    meas tran decmid find v(dec) at=$&tread
-    if decmid gt half
-      set hi = "$mid"
-    else
-      set lo = "$mid"
-    end
-  end
-  let offset_mv = 500*($lo + $hi)
-  echo "offset_mv = $&offset_mv"
-  set trip = "$&offset_mv"
+.control
+if $searched
   let tend = tfirst + 1.5*tclk
   set tend = "$&tend"
 
@@ -94,7 +63,5 @@ if ok
     echo "pair_overdrive_mv = $overdrive_mv"
     echo "decision_ns = $fall_ns"
   end
-else
-  echo "offset search failed: no flip between $lo and $hi V"
 end
 .endc

@@ -1,4 +1,4 @@
-* offset search on vid
+* offset search on vid: the trip point to 30 uV
 
 .csparam tclk={tclk}
 .csparam tfirst={tfirst}
@@ -21,6 +21,8 @@ reset
 tran 10p $&tstop
 meas tran dechi find v(dec) at=$&tread
 let ok = (dechi gt half) and ($declo lt half)
+* The decision measurement reads searched and trip after this search.
+set searched = "$&ok"
 
 * halve the interval 12 times, 30 uV resolution
 if ok
@@ -39,6 +41,7 @@ if ok
   end
   let offset_mv = 500*($lo + $hi)
   echo "offset_mv = $&offset_mv"
+  set trip = "$&offset_mv"
 else
   echo "offset search failed: no flip between $lo and $hi V"
 end

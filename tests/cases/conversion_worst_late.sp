@@ -4,65 +4,11 @@ conversion measurement with the larger code error and droop late
 * expect dac_delay_ns 0.8 0.005
 * expect vref_droop_lsb 0.5 0.005
 
-.param vdd=1.8 vref=1.2 vcm=0.6
-.param lsb={2*vref/256}
-.func vid(code) {(code - 127.5)*lsb}
-.func tdone(m) {10n + 20n*m}
-.func tclkc(k) {20n + 2n*(k - 1)}
-.func bit(code, weight) {floor((code + 0.5)/weight) - 2*floor((code + 0.5)/(2*weight))}
-
-* supplies
-vsupply vdd 0 {vdd}
-vreference vref_source 0 {vref}
-
-* DONE pulses
-vdone done 0 pulse(0 {vdd} 10n 0.1n 0.1n 8n 20n 10)
-
-* input, moving on 2 ns after each DONE rise
-vinputp inp_source 0 pwl(0 {vcm + vid(-4)/2}
-+ {tdone(0) + 2n} {vcm + vid(-4)/2} {tdone(0) + 3n} {vcm + vid(33)/2}
-+ {tdone(1) + 2n} {vcm + vid(33)/2} {tdone(1) + 3n} {vcm + vid(60)/2}
-+ {tdone(2) + 2n} {vcm + vid(60)/2} {tdone(2) + 3n} {vcm + vid(87)/2}
-+ {tdone(3) + 2n} {vcm + vid(87)/2} {tdone(3) + 3n} {vcm + vid(114)/2}
-+ {tdone(4) + 2n} {vcm + vid(114)/2} {tdone(4) + 3n} {vcm + vid(141)/2}
-+ {tdone(5) + 2n} {vcm + vid(141)/2} {tdone(5) + 3n} {vcm + vid(168)/2}
-+ {tdone(6) + 2n} {vcm + vid(168)/2} {tdone(6) + 3n} {vcm + vid(195)/2}
-+ {tdone(7) + 2n} {vcm + vid(195)/2} {tdone(7) + 3n} {vcm + vid(222)/2}
-+ {tdone(8) + 2n} {vcm + vid(222)/2} {tdone(8) + 3n} {vcm + vid(259)/2})
-vinputn inn_source 0 pwl(0 {vcm - vid(-4)/2}
-+ {tdone(0) + 2n} {vcm - vid(-4)/2} {tdone(0) + 3n} {vcm - vid(33)/2}
-+ {tdone(1) + 2n} {vcm - vid(33)/2} {tdone(1) + 3n} {vcm - vid(60)/2}
-+ {tdone(2) + 2n} {vcm - vid(60)/2} {tdone(2) + 3n} {vcm - vid(87)/2}
-+ {tdone(3) + 2n} {vcm - vid(87)/2} {tdone(3) + 3n} {vcm - vid(114)/2}
-+ {tdone(4) + 2n} {vcm - vid(114)/2} {tdone(4) + 3n} {vcm - vid(141)/2}
-+ {tdone(5) + 2n} {vcm - vid(141)/2} {tdone(5) + 3n} {vcm - vid(168)/2}
-+ {tdone(6) + 2n} {vcm - vid(168)/2} {tdone(6) + 3n} {vcm - vid(195)/2}
-+ {tdone(7) + 2n} {vcm - vid(195)/2} {tdone(7) + 3n} {vcm - vid(222)/2}
-+ {tdone(8) + 2n} {vcm - vid(222)/2} {tdone(8) + 3n} {vcm - vid(259)/2})
-
-* output code, zero outside the middle of each DONE pulse
-vcode code 0 pwl(0 0
-+ {tdone(0) + 2n} 0 {tdone(0) + 2.5n} 0 {tdone(0) + 6n} 0 {tdone(0) + 6.5n} 0
-+ {tdone(1) + 2n} 0 {tdone(1) + 2.5n} 32 {tdone(1) + 6n} 32 {tdone(1) + 6.5n} 0
-+ {tdone(2) + 2n} 0 {tdone(2) + 2.5n} 60 {tdone(2) + 6n} 60 {tdone(2) + 6.5n} 0
-+ {tdone(3) + 2n} 0 {tdone(3) + 2.5n} 87 {tdone(3) + 6n} 87 {tdone(3) + 6.5n} 0
-+ {tdone(4) + 2n} 0 {tdone(4) + 2.5n} 114 {tdone(4) + 6n} 114 {tdone(4) + 6.5n} 0
-+ {tdone(5) + 2n} 0 {tdone(5) + 2.5n} 141 {tdone(5) + 6n} 141 {tdone(5) + 6.5n} 0
-+ {tdone(6) + 2n} 0 {tdone(6) + 2.5n} 168 {tdone(6) + 6n} 168 {tdone(6) + 6.5n} 0
-+ {tdone(7) + 2n} 0 {tdone(7) + 2.5n} 198 {tdone(7) + 6n} 198 {tdone(7) + 6.5n} 0
-+ {tdone(8) + 2n} 0 {tdone(8) + 2.5n} 222 {tdone(8) + 6n} 222 {tdone(8) + 6.5n} 0
-+ {tdone(9) + 2n} 0 {tdone(9) + 2.5n} 255 {tdone(9) + 6n} 255 {tdone(9) + 6.5n} 0)
-bdata7 data7 0 v={vdd}*bit(v(code), 128)
-bdata6 data6 0 v={vdd}*bit(v(code), 64)
-bdata5 data5 0 v={vdd}*bit(v(code), 32)
-bdata4 data4 0 v={vdd}*bit(v(code), 16)
-bdata3 data3 0 v={vdd}*bit(v(code), 8)
-bdata2 data2 0 v={vdd}*bit(v(code), 4)
-bdata1 data1 0 v={vdd}*bit(v(code), 2)
-bdata0 data0 0 v={vdd}*bit(v(code), 1)
+* shared inputs, DONE pulses, codes, clock and VREF
+.param ndone=10 code1=32 code7=198 droop10=0.25 droop70=0.5
+.include common/conversion_signals.spice
 
 * stand-in converter
-vclock clk 0 pulse(0 {vdd} 1n 0.1n 0.1n 1.9n 4n)
 .subckt stand_in ground
 vsample sample ground pwl(0 0 2n 0 2.1n 1.8 6n 1.8 6.1n 0)
 vdp6 dp6 ground pwl(0 0 3n 0 3.1n 1.8 4n 1.8 4.1n 0)
@@ -70,13 +16,6 @@ vdn6 dn6 ground pwl(0 0 9.8n 0 9.9n 1.8 15n 1.8 15.1n 0)
 vclkc clkc ground pulse(0 1.8 20n 0.1n 0.1n 0.9n 2n 80)
 .ends
 xadc 0 stand_in
-
-* reference at the evaluations
-vdroop vref 0 pwl(0 {vref}
-+ {tclkc(10) - 0.4n} {vref} {tclkc(10) - 0.3n} {vref - 0.25*lsb} {tclkc(10) + 0.3n} {vref - 0.25*lsb} {tclkc(10) + 0.4n} {vref}
-+ {tclkc(40) - 0.4n} {vref} {tclkc(40) - 0.3n} {vref + 1*lsb} {tclkc(40) + 0.3n} {vref + 1*lsb} {tclkc(40) + 0.4n} {vref}
-+ {tclkc(50) + 0.6n} {vref} {tclkc(50) + 0.7n} {vref - 2*lsb} {tclkc(50) + 1.4n} {vref - 2*lsb} {tclkc(50) + 1.5n} {vref}
-+ {tclkc(70) - 0.4n} {vref} {tclkc(70) - 0.3n} {vref - 0.5*lsb} {tclkc(70) + 0.3n} {vref - 0.5*lsb} {tclkc(70) + 0.4n} {vref})
 
 .control
 set num_threads=1

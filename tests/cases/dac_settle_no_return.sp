@@ -4,6 +4,7 @@ dac_settle measurement, MSB that never returns
 * expect_absent step_mv
 * expect_absent fall_error_lsb
 * expect_absent rise_error_lsb
+* expect_said the MSB edges or the top-plate step are missing, so no figure is printed
 
 * parameters
 .param vref=1.2

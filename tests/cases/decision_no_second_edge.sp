@@ -3,6 +3,7 @@ decision case: latch strobed at the first clock edge only
 * expect offset_mv 3.2 0.02
 * expect_absent decision_ns
 * expect_absent pair_overdrive_mv
+* expect_said 2 decision measurements failed, so no decision figure is printed
 
 * parameters
 .param vdd=1.8 vcm=0.6

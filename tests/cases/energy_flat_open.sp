@@ -3,6 +3,7 @@ energy case: flat 200 uA on the open supply
 * expect_absent comparator_fj
 * expect_absent open_fj
 * expect_absent energy_ratio
+* expect_said no switching charge on a supply, so no energy is printed
 * expect o1_cm_stop_v 0.17968 0.002
 
 * parameters

@@ -4,6 +4,7 @@ energy case: a single cut-off
 * expect open_fj 360 4
 * expect energy_ratio 0.5 0.005
 * expect_absent o1_cm_stop_v
+* expect_said no second cut-off, so no O1 common mode is printed
 
 * parameters
 .param vdd=1.8

@@ -4,6 +4,7 @@ noise case: STOP never rises
 * expect_absent o1_hold_v
 * expect_absent pair_overdrive_mv
 * expect_absent noise_mv_rms
+* expect_said no integration window from tail on to STOP, so no noise is printed
 
 * parameters
 .param vdd=1.8 vcm=0.6

@@ -1,6 +1,7 @@
 offset case: trip point outside the search range
 
 * expect_absent offset_mv
+* expect_said offset search failed: no flip between -0.06 and 0.06 V
 
 * parameters
 .param vdd=1.8 vcm=0.6

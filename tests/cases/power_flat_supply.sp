@@ -3,6 +3,7 @@ power measurement with a supply that draws no current
 * expect_absent analog_power_uw
 * expect_absent vdd_power_uw
 * expect_absent vref_energy_pj
+* expect_said 1 measurements failed, so no figure is printed
 
 * stand-in converter with a start-up glitch on SAMPLE
 .subckt stand_in ground

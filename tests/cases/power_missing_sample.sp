@@ -3,6 +3,7 @@ power measurement with the last SAMPLE pulse missing
 * expect_absent analog_power_uw
 * expect_absent vdd_power_uw
 * expect_absent vref_energy_pj
+* expect_said 2 measurements failed, so no figure is printed
 
 * stand-in converter with a start-up glitch on SAMPLE
 .subckt stand_in ground

@@ -4,6 +4,7 @@ switch measurement, switch that never conducts
 * expect_absent ron_max_ohm
 * expect_absent ron_min_ohm
 * expect_absent ron_spread_ohm
+* expect_said the switch never conducted, so no resistance is printed
 * expect droop_high_lsb 3 0.01
 * expect droop_low_lsb 0.5 0.01
 * expect droop_lsb 3 0.01

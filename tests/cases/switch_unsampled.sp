@@ -7,6 +7,7 @@ switch measurement, plates never sampled
 * expect_absent droop_high_lsb
 * expect_absent droop_low_lsb
 * expect_absent droop_lsb
+* expect_said the plates were not sampled apart, so no droop is printed
 
 * parameters
 .param vref=1.2

@@ -61,6 +61,7 @@ dac_settle 15 s. The whole of `.ci/run` on a clean clone took 6.0 minutes on 8 c
 | sample_switch | cells/sample_switch.spice | lvt transmission gate with its own gate drive |
 | dac_driver | cells/dac_driver.spice | unit inverter from VREF, lvt pull-up in an n-well at VREF |
 | cdac, dac_side | cells/cdac.spice, cells/dac_side.spice | 127 cap_mim_m3_1 units of 3.75 x 3.75 um a side in groups of 64 to 1, one driver a unit; typed out by cells/cdac.py |
+| vref_decap | cells/vref_decap.spice | VREF decoupling, twelve nfet_01v8 gates of 50 x 4 um, about 20 pF; also in the cdac and dac_settle benches |
 | sar_adc | cells/sar_adc.spice | top level: both sides, comparator, kit interface cells, VREF decoupling, d_cosim and its bridges |
 | sar_logic | rtl/sar_logic.sv, rtl/sar_cosim.sv | SAR sequencer and its one-vector wrapper for d_cosim |
 
