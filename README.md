@@ -47,8 +47,8 @@ comparator draws 0.88 pJ a decision against 1.36 pJ for its held-open variant at
 
 Run times at one corner on one core (`signoff sim` under `time`, CPU time): conversion 3.6 minutes, power 2.1
 minutes, offset about 3 s a sample, decision about 4 s a sample, energy 5 s, noise 1.4 s, cdac 30 s, switch 15 s a run and
-dac_settle 15 s. The whole of `.ci/run` on a clean clone took 6.0 minutes on 8 cores, 5.7 of them in the spec check of
-`signoff run`.
+dac_settle 15 s. The whole of `.ci/run` on a clean clone took 6.0 and 7.7 minutes on 8 cores in two runs, 5.7 and 7.4 of them in
+the spec check of `signoff run`.
 
 ## Blocks
 
