@@ -8,15 +8,11 @@ PYTHON ?= python3
 XSCHEM_CELLS := comparator_core cutoff_timer comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics cosim convert test measure-tests signoff clean
+.PHONY: all netlists cosim convert test measure-tests signoff clean
 
 all: netlists cosim convert
 
 netlists: $(XSCHEM_NETLISTS) cells/cdac.spice
-
-# comparator schematics, typed out by their script
-schematics:
-	$(PYTHON) xschem/generate.py
 
 # xschem schematics
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc

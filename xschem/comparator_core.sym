@@ -7,33 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -50 60 -50 {}
-L 4 -60 50 60 50 {}
-L 4 -60 -50 -60 50 {}
-L 4 60 -50 60 50 {}
-T {@symname} -50 55 0 0 0.2 0.2 {}
-T {@name} -50 -75 0 0 0.2 0.2 {}
-L 4 -80 -30 -60 -30 {}
-T {CLK} -55 -36 0 0 0.2 0.2 {}
-L 4 -80 -10 -60 -10 {}
-T {STOP} -55 -16 0 0 0.2 0.2 {}
-L 4 -80 10 -60 10 {}
-T {INP} -55 4 0 0 0.2 0.2 {}
-L 4 -80 30 -60 30 {}
-T {INN} -55 24 0 0 0.2 0.2 {}
-L 4 80 -30 60 -30 {}
-T {OUTP} 55 -36 0 1 0.2 0.2 {}
-L 4 80 -10 60 -10 {}
-T {OUTN} 55 -16 0 1 0.2 0.2 {}
-L 4 80 10 60 10 {}
-T {VDD} 55 4 0 1 0.2 0.2 {}
-L 4 80 30 60 30 {}
-T {VSS} 55 24 0 1 0.2 0.2 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=CLK dir=in}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=STOP dir=in}
-B 5 -82.5 7.5 -77.5 12.5 {name=INP dir=in}
-B 5 -82.5 27.5 -77.5 32.5 {name=INN dir=in}
-B 5 77.5 -32.5 82.5 -27.5 {name=OUTP dir=out}
-B 5 77.5 -12.5 82.5 -7.5 {name=OUTN dir=out}
-B 5 77.5 7.5 82.5 12.5 {name=VDD dir=inout}
-B 5 77.5 27.5 82.5 32.5 {name=VSS dir=inout}
+L 4 -80 -100 80 -100 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -100 -80 100 {}
+L 4 80 -100 80 100 {}
+L 4 -100 -60 -80 -60 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 60 -80 60 {}
+L 4 80 -60 100 -60 {}
+L 4 80 -20 100 -20 {}
+L 4 0 -120 0 -100 {}
+L 4 0 100 0 120 {}
+T {@symname} 10 102 0 0 0.25 0.25 {}
+T {@name} -75 -130 0 0 0.25 0.25 {}
+T {CLK} -75 -68 0 0 0.2 0.2 {}
+T {STOP} -75 -28 0 0 0.2 0.2 {}
+T {INP} -75 12 0 0 0.2 0.2 {}
+T {INN} -75 52 0 0 0.2 0.2 {}
+T {OUTP} 75 -68 0 1 0.2 0.2 {}
+T {OUTN} 75 -28 0 1 0.2 0.2 {}
+T {VDD} -12 -95 0 0 0.2 0.2 {}
+T {VSS} -12 80 0 0 0.2 0.2 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=CLK dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=STOP dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=INP dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=INN dir=in}
+B 5 97.5 -62.5 102.5 -57.5 {name=OUTP dir=out}
+B 5 97.5 -22.5 102.5 -17.5 {name=OUTN dir=out}
+B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
