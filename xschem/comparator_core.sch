@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {wire estimate, extracted} 200 375 0 0 0.3 0.3 {}
 T {comparator_core: double-tail comparator with cut-off tail} 40 -700 0 0 0.5 0.5 {}
 T {clock and STOP drive} 40 -620 0 0 0.35 0.35 {}
 T {preamplifier} 940 -620 0 0 0.35 0.35 {}
@@ -20,11 +21,11 @@ T {P twice N, STOPB
 fans out to four gates} 400 35 0 0 0.25 0.25 {}
 T {drives only the
 O1 reset gates} 190 255 0 0 0.25 0.25 {}
-T {lvt so the tail drop stays
-small at slow 1.62 V} 1400 -440 0 0 0.25 0.25 {}
+T {hvt: the preamplifier slows
+at slow as much as the timer} 1400 -440 0 0 0.25 0.25 {}
 T {15 um2 for 4.5 mV offset
-sigma, well on TAIL
-against body effect} 1100 -320 0 0 0.25 0.25 {}
+sigma, well on VDD keeps
+52 fF of well off TAIL} 1100 -320 0 0 0.25 0.25 {}
 T {matches MINP} 1400 -300 0 0 0.25 0.25 {}
 T {opens at STOP so the pair
 cannot join O1P to O1N
@@ -35,16 +36,19 @@ T {as MISNP} 1380 -40 0 0 0.25 0.25 {}
 T {as MISNN} 1680 -90 0 0 0.25 0.25 {}
 T {O1 reset, clears
 1 V in 0.5 ns} 800 190 0 0 0.25 0.25 {}
-T {76 fF sets the
+T {26 fF sets the
 integration slope} 1160 205 0 0 0.25 0.25 {}
-T {wire estimate} 1340 205 0 0 0.25 0.25 {}
 T {as MRSP} 1610 205 0 0 0.25 0.25 {}
 T {matches CO1N} 1770 205 0 0 0.25 0.25 {}
-T {wire estimate} 1910 205 0 0 0.25 0.25 {}
+T {lifts O1 by 0.25 V at
+STOP so the latch still
+fires at low Vcm} 1340 205 0 0 0.25 0.25 {}
+T {matches CKN} 1910 205 0 0 0.25 0.25 {}
 T {output reset
 while CLK is low} 1720 -525 0 0 0.25 0.25 {}
-T {0.6 um2
-for offset} 1970 -525 0 0 0.25 0.25 {}
+T {narrow: light output
+load, faster decision
+at slow} 1970 -545 0 0 0.25 0.25 {}
 T {as MYN} 2300 -525 0 0 0.25 0.25 {}
 T {as MZN} 2520 -525 0 0 0.25 0.25 {}
 T {0.6 um2
@@ -54,10 +58,8 @@ T {lvt so O1 near 0.5 V
 still fires the latch,
 3 um2 for offset} 2070 205 0 0 0.25 0.25 {}
 T {matches MLATP} 2290 205 0 0 0.25 0.25 {}
-T {wire estimate} 2630 -275 0 0 0.25 0.25 {}
-T {wire estimate} 2630 -65 0 0 0.25 0.25 {}
 N 40 -560 2460 -560 {lab=VDD}
-N 40 320 2560 320 {lab=VSS}
+N 40 320 2280 320 {lab=VSS}
 N 40 -300 600 -300 {lab=CLK}
 N 420 -300 420 -460 {lab=CLK}
 N 420 -460 440 -460 {lab=CLK}
@@ -108,21 +110,19 @@ N 1000 -90 1000 130 {lab=O1N}
 N 1240 -90 1240 -50 {lab=O1N}
 N 1000 -50 1240 -50 {lab=O1N}
 N 1000 60 1330 60 {lab=O1N}
-N 1150 60 1150 130 {lab=O1N}
 N 1330 60 1330 130 {lab=O1N}
+N 1900 60 1900 130 {lab=O1P}
+N 1150 60 1150 130 {lab=O1N}
 N 1000 190 1000 320 {lab=VSS}
 N 1150 190 1150 320 {lab=VSS}
-N 1330 190 1330 320 {lab=VSS}
 N 1600 -90 1600 130 {lab=O1P}
 N 1360 -90 1360 -50 {lab=O1P}
 N 1360 -50 1600 -50 {lab=O1P}
 N 1600 60 1980 60 {lab=O1P}
 N 1760 60 1760 130 {lab=O1P}
-N 1900 60 1900 130 {lab=O1P}
 N 1540 160 1560 160 {lab=CLKB}
 N 1600 190 1600 320 {lab=VSS}
 N 1760 190 1760 320 {lab=VSS}
-N 1900 190 1900 320 {lab=VSS}
 N 1000 10 2200 10 {lab=O1N}
 N 2200 10 2200 160 {lab=O1N}
 N 2200 160 2240 160 {lab=O1N}
@@ -154,10 +154,39 @@ N 2060 190 2060 320 {lab=VSS}
 N 2280 190 2280 320 {lab=VSS}
 N 2460 -330 2640 -330 {lab=OUTP}
 N 2220 -120 2640 -120 {lab=OUTN}
-N 2560 -330 2560 -290 {lab=OUTP}
-N 2560 -230 2560 -210 {lab=VSS}
-N 2560 -120 2560 -80 {lab=OUTN}
-N 2560 -20 2560 320 {lab=VSS}
+N 140 520 2300 520 {lab=VSS}
+N 200 410 200 430 {lab=CLK}
+N 200 490 200 520 {lab=VSS}
+N 340 410 340 430 {lab=CLKB}
+N 340 490 340 520 {lab=VSS}
+N 480 410 480 430 {lab=STOP}
+N 480 490 480 520 {lab=VSS}
+N 620 410 620 430 {lab=STOPB}
+N 620 490 620 520 {lab=VSS}
+N 760 410 760 430 {lab=TAILG}
+N 760 490 760 520 {lab=VSS}
+N 900 410 900 430 {lab=TAIL}
+N 900 490 900 520 {lab=VSS}
+N 1040 410 1040 430 {lab=INP}
+N 1040 490 1040 520 {lab=VSS}
+N 1180 410 1180 430 {lab=INN}
+N 1180 490 1180 520 {lab=VSS}
+N 1320 410 1320 430 {lab=DN}
+N 1320 490 1320 520 {lab=VSS}
+N 1460 410 1460 430 {lab=DP}
+N 1460 490 1460 520 {lab=VSS}
+N 1600 410 1600 430 {lab=O1N}
+N 1600 490 1600 520 {lab=VSS}
+N 1740 410 1740 430 {lab=O1P}
+N 1740 490 1740 520 {lab=VSS}
+N 1880 410 1880 430 {lab=XN}
+N 1880 490 1880 520 {lab=VSS}
+N 2020 410 2020 430 {lab=XP}
+N 2020 490 2020 520 {lab=VSS}
+N 2160 410 2160 430 {lab=OUTN}
+N 2160 490 2160 520 {lab=VSS}
+N 2300 410 2300 430 {lab=OUTP}
+N 2300 490 2300 520 {lab=VSS}
 C {ipin.sym} 40 -300 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 260 -120 0 0 {name=p2 lab=STOP}
 C {ipin.sym} 900 -280 0 0 {name=p3 lab=INP}
@@ -174,13 +203,13 @@ C {sky130_fd_pr/pfet3_01v8.sym} 460 -460 0 0 {name=MGP1 L=0.15 W=1 body=VDD nf=1
 C {sky130_fd_pr/pfet3_01v8.sym} 660 -460 0 1 {name=MGP2 L=0.15 W=1 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 620 -300 0 0 {name=MGN1 L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 660 -200 0 1 {name=MGN2 L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1280 -400 0 0 {name=MTAIL L=0.35 W=6 body=VDD nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 -280 0 0 {name=MINP L=0.75 W=20 body=TAIL nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1620 -280 0 1 {name=MINN L=0.75 W=20 body=TAIL nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1280 -400 0 0 {name=MTAIL L=0.15 W=8 body=VDD nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 -280 0 0 {name=MINP L=0.75 W=20 body=VDD nf=4 mult=1 ad=5.9 as=11.85 pd=27.4 ps=47.7 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1620 -280 0 1 {name=MINN L=0.75 W=20 body=VDD nf=4 mult=1 ad=5.9 as=11.85 pd=27.4 ps=47.7 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 980 160 0 0 {name=MRSP L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1580 160 0 0 {name=MRSN L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 160 0 0 {name=CO1N W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 160 0 0 {name=CO1P W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 160 0 0 {name=CO1N W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 160 0 0 {name=CO1P W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 980 -120 0 0 {name=MISNN L=0.15 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1260 -120 2 0 {name=MISNP L=0.35 W=2 body=VDD nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1620 -120 0 1 {name=MISPN L=0.15 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -189,14 +218,10 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2040 160 0 0 {name=MLATP L=0.5 W=6 body=VSS 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2260 160 0 0 {name=MLATN L=0.5 W=6 body=VSS nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2080 -200 0 1 {name=MXN L=0.3 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2260 -200 0 0 {name=MXP L=0.3 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2080 -400 0 1 {name=MYN L=0.3 W=2 body=VDD nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2260 -400 0 0 {name=MYP L=0.3 W=2 body=VDD nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2080 -400 0 1 {name=MYN L=0.3 W=0.6 body=VDD nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2260 -400 0 0 {name=MYP L=0.3 W=0.6 body=VDD nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1840 -400 0 0 {name=MZN L=0.15 W=1 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 2480 -400 0 1 {name=MZP L=0.15 W=1 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {capa.sym} 1900 160 0 0 {name=CWO1P m=1 value=2f footprint=1206 device="wire estimate"}
-C {capa.sym} 1330 160 0 0 {name=CWO1N m=1 value=2f footprint=1206 device="wire estimate"}
-C {capa.sym} 2560 -260 0 0 {name=CWOP m=1 value=1f footprint=1206 device="wire estimate"}
-C {capa.sym} 2560 -50 0 0 {name=CWON m=1 value=1f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 160 50 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 -250 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 10 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -206,7 +231,6 @@ C {lab_pin.sym} 1660 -120 0 1 {name=l6 sig_type=std_logic lab=STOPB}
 C {lab_pin.sym} 1540 160 0 0 {name=l7 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 1800 -400 0 0 {name=l8 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2520 -400 0 1 {name=l9 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 2560 -210 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 760 160 0 0 {name=l11 sig_type=std_logic lab=CLKB}
 C {lab_wire.sym} 900 -120 0 0 {name=l12 sig_type=std_logic lab=STOPB}
 C {lab_wire.sym} 1000 -400 0 0 {name=l13 sig_type=std_logic lab=TAILG}
@@ -218,3 +242,40 @@ C {lab_wire.sym} 1500 10 0 0 {name=l18 sig_type=std_logic lab=O1N}
 C {lab_wire.sym} 1940 60 0 0 {name=l19 sig_type=std_logic lab=O1P}
 C {lab_wire.sym} 2060 -60 0 0 {name=l20 sig_type=std_logic lab=XN}
 C {lab_wire.sym} 2280 -60 0 0 {name=l21 sig_type=std_logic lab=XP}
+C {capa.sym} 200 460 0 0 {name=CWCLK m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 200 410 0 1 {name=lw1 sig_type=std_logic lab=CLK}
+C {capa.sym} 340 460 0 0 {name=CWCLKB m=1 value=8.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 340 410 0 1 {name=lw2 sig_type=std_logic lab=CLKB}
+C {capa.sym} 480 460 0 0 {name=CWSTOP m=1 value=7f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 480 410 0 1 {name=lw3 sig_type=std_logic lab=STOP}
+C {capa.sym} 620 460 0 0 {name=CWSTOPB m=1 value=12.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 620 410 0 1 {name=lw4 sig_type=std_logic lab=STOPB}
+C {capa.sym} 760 460 0 0 {name=CWTAILG m=1 value=11f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 760 410 0 1 {name=lw5 sig_type=std_logic lab=TAILG}
+C {capa.sym} 900 460 0 0 {name=CWTAIL m=1 value=31f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 900 410 0 1 {name=lw6 sig_type=std_logic lab=TAIL}
+C {capa.sym} 1040 460 0 0 {name=CWINP m=1 value=8.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1040 410 0 1 {name=lw7 sig_type=std_logic lab=INP}
+C {capa.sym} 1180 460 0 0 {name=CWINN m=1 value=8.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1180 410 0 1 {name=lw8 sig_type=std_logic lab=INN}
+C {capa.sym} 1320 460 0 0 {name=CWDN m=1 value=17f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1320 410 0 1 {name=lw9 sig_type=std_logic lab=DN}
+C {capa.sym} 1460 460 0 0 {name=CWDP m=1 value=17f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1460 410 0 1 {name=lw10 sig_type=std_logic lab=DP}
+C {capa.sym} 1600 460 0 0 {name=CWO1N m=1 value=11f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1600 410 0 1 {name=lw11 sig_type=std_logic lab=O1N}
+C {capa.sym} 1740 460 0 0 {name=CWO1P m=1 value=11f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1740 410 0 1 {name=lw12 sig_type=std_logic lab=O1P}
+C {capa.sym} 1880 460 0 0 {name=CWXN m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1880 410 0 1 {name=lw13 sig_type=std_logic lab=XN}
+C {capa.sym} 2020 460 0 0 {name=CWXP m=1 value=3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2020 410 0 1 {name=lw14 sig_type=std_logic lab=XP}
+C {capa.sym} 2160 460 0 0 {name=CWOUTN m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2160 410 0 1 {name=lw15 sig_type=std_logic lab=OUTN}
+C {capa.sym} 2300 460 0 0 {name=CWOUTP m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 2300 410 0 1 {name=lw16 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 140 520 0 0 {name=lw0 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1330 160 0 0 {name=CKN W=2.4 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=CKP W=2.4 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1330 190 0 1 {name=l22 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 1900 190 0 1 {name=l23 sig_type=std_logic lab=STOP}
