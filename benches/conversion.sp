@@ -33,7 +33,7 @@ vinputn inn_source 0 pwl(0 {vcm - vid(6)/2}
 * control
 .control
 set num_threads=1
-tran 50p 1030n
+tran 50p 1105n
 .endc
 
 .include $ROOT/benches/measure/conversion.ctl

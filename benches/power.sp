@@ -23,7 +23,7 @@ vinputn inn_source 0 pwl(0 {vcm - vid(128)/2}
 * control
 .control
 set num_threads=1
-tran 50p 530n
+tran 50p 605n
 .endc
 
 .include $ROOT/benches/measure/power.ctl

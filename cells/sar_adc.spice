@@ -3,8 +3,8 @@
 .subckt sar_adc VINP VINN CLK RST_N DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DONE VDD VSS VREF
 
 * sampling switches
-xswitchp VINP TOPP sample VDD VSS sample_switch
-xswitchn VINN TOPN sample VDD VSS sample_switch
+xswitchp VINP TOPP sample boost VDD VSS sample_switch
+xswitchn VINN TOPN sample boost VDD VSS sample_switch
 
 * capacitor arrays and their drivers
 xdacp TOPP dp6 dp5 dp4 dp3 dp2 dp1 dp0 VREF VSS dac_side
@@ -30,15 +30,15 @@ xclockgate clock cmp_en VSS VSS VDD VDD clkc sky130_fd_sc_hd__and2b_1
 * where a deck includes this file, which lets every run folder find the library.
 ainputs [clock reset_n decision] [clock_d reset_n_d decision_d] to_logic
 alogic [clock_d reset_n_d decision_d]
-+ [sample_d cmp_en_d
++ [sample_d boost_d cmp_en_d
 +  dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 +  dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
 +  data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] sar_control
-aoutputs [sample_d cmp_en_d
+aoutputs [sample_d boost_d cmp_en_d
 +  dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 +  dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
 +  data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d]
-+ [sample_l cmp_en
++ [sample_l boost_l cmp_en
 +  dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l dp0_l
 +  dn6_l dn5_l dn4_l dn3_l dn2_l dn1_l dn0_l
 +  data7_l data6_l data5_l data4_l data3_l data2_l data1_l data0_l done_l] to_analog
@@ -47,8 +47,9 @@ aoutputs [sample_d cmp_en_d
 .model sar_control d_cosim(simulation="$ROOT/build/cosim/sar_cosim.so" delay=100p)
 
 * switch and driver inputs
-* Each unit driver adds about 9 fF of gate, so the group of 64 takes a buf_8 and the smaller groups scale down.
+* Each unit driver adds about 6 fF of gate, so the group of 64 takes a buf_8 and the smaller groups scale down.
 xsamplebuffer sample_l VSS VSS VDD VDD sample sky130_fd_sc_hd__buf_2
+xboostbuffer boost_l VSS VSS VDD VDD boost sky130_fd_sc_hd__buf_2
 xbufferp6 dp6_l VSS VSS VDD VDD dp6 sky130_fd_sc_hd__buf_8
 xbufferp5 dp5_l VSS VSS VDD VDD dp5 sky130_fd_sc_hd__buf_4
 xbufferp4 dp4_l VSS VSS VDD VDD dp4 sky130_fd_sc_hd__buf_2
@@ -77,6 +78,7 @@ xbufferdone done_l VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_1
 
 * wire estimates
 cwiresample sample VSS 30f
+cwireboost boost VSS 30f
 cwireclkc clkc VSS 10f
 cwiredp6 dp6 VSS 15f
 cwiredp5 dp5 VSS 15f

@@ -2,7 +2,7 @@
 
 module sar_cosim (
     input  logic [2:0]  in,
-    output logic [24:0] out
+    output logic [25:0] out
 );
 
     // vlnggen reorders separate ports, so the bench sees only these two vectors
@@ -10,7 +10,8 @@ module sar_cosim (
         .CLK    (in[2]),
         .RST_N  (in[1]),
         .DEC    (in[0]),
-        .SAMPLE (out[24]),
+        .SAMPLE (out[25]),
+        .BOOST  (out[24]),
         .CMP_EN (out[23]),
         .DACP   (out[22:16]),
         .DACN   (out[15:9]),

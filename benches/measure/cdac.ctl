@@ -1,15 +1,22 @@
 * cdac bench measurement: array capacitance and top-plate parasitic of one side
 
+.csparam hold_time={t_hold}
+.csparam switch_time={t_switch}
+.csparam end_time={t_end}
+
 .control
 
 * charge of the bare array, plates and inputs
-meas tran charge integ i(VHOLD) from=14n to=30n
-meas tran top_a_held find v(top_a) at=14.5n
-meas tran top_b_held find v(top_b) at=14.5n
-meas tran top_a_switched find v(top_a) at=30n
-meas tran vin_a_tracked find v(vin_a) at=9.5n
-meas tran vin_b_tracked find v(vin_b) at=9.5n
-meas tran vref_settled find v(vref) at=30n
+let t_start = switch_time - 1n
+let t_held = switch_time - 0.5n
+let t_tracked = hold_time - 0.5n
+meas tran charge integ i(VHOLD) from=$&t_start to=$&end_time
+meas tran top_a_held find v(top_a) at=$&t_held
+meas tran top_b_held find v(top_b) at=$&t_held
+meas tran top_a_switched find v(top_a) at=$&end_time
+meas tran vin_a_tracked find v(vin_a) at=$&t_tracked
+meas tran vin_b_tracked find v(vin_b) at=$&t_tracked
+meas tran vref_settled find v(vref) at=$&end_time
 
 * stimulus checks
 * Each check guards a division below. A flat array current would also read as no capacitance

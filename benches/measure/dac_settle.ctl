@@ -1,6 +1,8 @@
 * dac_settle bench measurement: top-plate error 3 ns after each MSB edge
 
 .csparam vref_level={vref}
+.csparam return_time={t_return}
+.csparam end_time={t_end}
 
 .control
 let half = 0.5 * v(vdd)[0]
@@ -13,7 +15,9 @@ meas tran t_rise when v(d6)=$&half rise=1
 meas tran t_fall when v(d6)=$&half fall=1
 let t_rise_check = t_rise + 3n
 let t_fall_check = t_fall + 3n
-if t_rise lt 0 or t_rise_check gt 29.5n or t_fall lt 29.5n or t_fall_check gt 44.5n
+let t_low_final = return_time - 0.5n
+let t_high_final = end_time - 0.5n
+if t_rise lt 0 or t_rise_check gt t_low_final or t_fall lt t_low_final or t_fall_check gt t_high_final
   let failures = failures + 1
 end
 
@@ -21,9 +25,9 @@ end
 let top_low_early = -1e3
 let top_high_early = -1e3
 meas tran top_low_early find v(top) at=$&t_rise_check
-meas tran top_low_final find v(top) at=29.5n
+meas tran top_low_final find v(top) at=$&t_low_final
 meas tran top_high_early find v(top) at=$&t_fall_check
-meas tran top_high_final find v(top) at=44.5n
+meas tran top_high_final find v(top) at=$&t_high_final
 
 let fall_error_lsb = abs(top_low_early - top_low_final) / 9.375m
 let rise_error_lsb = abs(top_high_early - top_high_final) / 9.375m

@@ -5,11 +5,10 @@ let half = 0.5*v(vdd)[0]
 let failures = 0
 
 * window from the second conversion's SAMPLE rise to the sixth's, four whole conversions
-* The td skips a rise that the start-up from a low operating point can give.
 let start = -1
 let stop = -1
-meas tran start when v(xadc.sample)=half rise=1 td=20n
-meas tran stop when v(xadc.sample)=half rise=5 td=20n
+meas tran start when v(xadc.sample)=half rise=2
+meas tran stop when v(xadc.sample)=half rise=6
 if start lt 0 or stop lt start
   let failures = failures + 1
 end

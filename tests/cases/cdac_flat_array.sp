@@ -9,6 +9,9 @@ cdac measurement, bare array that never switches
 * expect_absent parasitic_ff
 * expect_said the array, side A or the inputs did not move as driven, so no figure is printed
 
+* hold edge, switching edge of side A and the end of the run
+.param t_hold=10n t_switch=15n t_end=30n
+
 * reference and inputs
 VREF vref 0 1.2
 VINA vin_a 0 1.2

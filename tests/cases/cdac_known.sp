@@ -8,6 +8,9 @@ cdac measurement, 3.6 pF array with 150 fF linear and 25 fF channel parasitic
 * expect injection_low_mv -3 0.01
 * expect parasitic_ff 175 0.5
 
+* hold edge, switching edge of side A and the end of the run
+.param t_hold=10n t_switch=15n t_end=30n
+
 * reference and inputs
 VREF vref 0 1.2
 VINA vin_a 0 1.2

@@ -7,6 +7,7 @@ dac_settle measurement, top plate settling 2 LSB after the fall and 0.5 LSB afte
 
 * parameters
 .param vref=1.2
+.param t_return=30n t_end=45n
 
 * sources
 VDD vdd 0 1.8

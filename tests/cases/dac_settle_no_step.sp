@@ -8,6 +8,7 @@ dac_settle measurement, top plate that never steps
 
 * parameters
 .param vref=1.2
+.param t_return=30n t_end=45n
 
 * sources
 VDD vdd 0 1.8

@@ -1,33 +1,28 @@
-switch measurement, plates never sampled
+switch measurement, plate never sampled apart and a stress table naming a missing node
 
-* expectations
-* expect ron_max_ohm 160 0.1
-* expect ron_min_ohm 100 0.1
 * expect ron_spread_ohm 60 0.1
 * expect_absent droop_high_lsb
 * expect_absent droop_low_lsb
 * expect_absent droop_lsb
-* expect_said the plates were not sampled apart, so no droop is printed
+* expect_said the plate was not sampled at both ends of the range
+* expect_absent stress_v
+* expect_absent stress_over_vdd
+* expect_absent hold_stress_v
+* expect_said stress table entries were malformed or named missing nodes
 
-* parameters
-.param vref=1.2
-.param delta=10m
-
-* resistance sweep
-VSWEEP sweep 0 0.6
-RSWEEP sweep vin_sweep 100
-ETOP top_reference 0 sweep 0 1
-VDELTA top_reference top_sweep {delta}
-
-* switch
-BSWITCH vin_sweep top_sweep I = (v(vin_sweep) - v(top_sweep)) / (100 + 50*v(sweep))
-
-* held plates
-VTOPA top_a 0 0.3
-VTOPB top_b 0 0.3
+.param levels=5 r0=100 r1=50 i_test=100u droop_high=10m droop_low=5m gate2=1.7
+.include common/switch_signals.spice
+vflat flat 0 0.3
 
 .control
 set num_threads=1
+set stress_table = ( n drain1 gate1 drain1 vss n drain2 gate_missing drain2 vss )
+tran 0.1n 140n
+tran 0.5n 210n
+* the plate is replaced by a flat level before the measurement reads it
+setplot tran1
+let v(step_top) = v(flat)
+setplot tran2
 .endc
 
 .include ../../benches/measure/switch.ctl

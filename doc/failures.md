@@ -45,6 +45,44 @@ top plate fell from 1.2 to 0.21 V. We went back to L = 0.15 um.
 6 mV at slow, but only once the top plates had left the rails after a partial hold. The switch bench now loads the
 switch with the arrays alone, and the drift is not explained yet.
 
+**Plain gate could not track a near-Nyquist tone.** The 16/6 um lvt transmission gate measured 117 ohm at 0 V,
+1906 ohm near 0.85 V and 506 ohm at 1.2 V at slow, which limits a 4.84 MHz tone to about 33 dB. Widening it turned
+its channel charge into gain error. The NMOS now has a bootstrapped gate and the PMOS is at minimum size, and the
+switch bench reads 76 to 92 ohm over 0 to 1.2 V at tt, slow and fast, and 91 to 111 ohm at fast with 1.62 V.
+
+**The kit's p-well diode stalled the transient.** With sky130_fd_pr__model__parasitic__diode_pw2dn on the isolated
+p-well of the gate cascode, the switch bench stopped at the first track start with a time step too small (tt). A
+capacitor of the junction's value stands in for it.
+
+**Gate cascode held more than VDD at the hold edge.** At the hold edge the pull-down grounds the cascode's source
+while the switch gate is still at VIN + VDD, and when the gate instead falls late, it stands more than VDD above the
+bottom plate that is already grounded. Each attempt was run in the switch bench on the schematic, and the figure is
+the largest pair over VDD at the hold edge.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | cascode nfet_01v8 2 um, pull-down 2 um, bottom-plate pull-down 1 um | 1.14 at tt (cascode drain to source, 2.06 V) |
+| 2 | cascode nfet_01v8_lvt 4 um working as a follower over a 1 um pull-down, bottom-plate pull-down 3 um | 1.11 at slow, 1.01 at fast, 1.02 at fast and 1.62 V |
+| 3 | as 2 with the pull-down to the bottom plate instead of ground, XTOP 4 um | 1.08 at slow, the gate now lagging the bottom plate (XTOPGATEFOLLOW) |
+| 4 | as 3 with a 1 um bottom-plate pull-down | 1.09 at slow, and 1.09 at track start from a deeper bottom-plate dip |
+| 5 | as 2 with a 12 um cascode over a 0.5 um pull-down | 1.10 at tt, 1.08 at slow and fast (XTOPGATEFOLLOW) |
+| 6 | as 2 with an 8 um cascode over a 0.6 um pull-down | 1.036 at tt, 1.082 at slow (cascode), 1.027 at fast, 1.034 at fast and 1.62 V |
+
+The cell keeps attempt 6, and the row switch_hold_stress stays open.
+
+**Rail excursions at track start.** After a full-scale step the largest pair at track start is 1.026 to 1.032 of VDD
+at every corner, and none of it comes from the lifted gate, which stays under VDD until edge 1. When the capacitor
+is joined to the gate, the bottom plate is kicked about 50 mV below ground, which the 1 um lvt PMOS from the input
+to the bottom plate sees against its n-well at VDD (tt and fast). At slow the inverted SAMPLE overshoots VDD by
+about 50 mV when SAMPLE rises, which the switch PMOS sees against the held top plate. A slower turn-on of XTOP
+(XTOPGATEDOWN 0.42/0.3 um) and a 3 um bottom-plate pull-down took the kick at fast from 69 to 49 mV. The row
+switch_stress stays open.
+
+**Gate to body counted near threshold.** With a channel taken to exist only beyond half of VDD of gate drive, the
+switch NMOS passing 1.2 V read VIN + 0.9 V gate to body at cut-off, which no gate drive can avoid. The bench now
+takes a channel as present from 0.3 V of gate drive (channel_vt), the onset of weak inversion of the lvt devices
+at slow.
+
 ## Benches
 
 **A meas found nothing.** The dac_settle bench took its threshold from v(vdd), which was not saved. Every node a
