@@ -8,9 +8,13 @@ PYTHON ?= python3
 XSCHEM_CELLS := comparator_core cutoff_timer comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim convert test measure-tests signoff clean
+.PHONY: all netlists layouts cosim convert test measure-tests signoff crossings plots clean
 
-all: netlists cosim convert
+LAYOUT_CELLS := comparator_core cutoff_timer
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: netlists layouts cosim convert
 
 netlists: $(XSCHEM_NETLISTS) cells/cdac.spice
 
@@ -24,6 +28,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # capacitor array, typed out by its script
 cells/cdac.spice cells/dac_side.spice &: cells/cdac.py
 	$(PYTHON) cells/cdac.py cells
+
+# Magic layouts, GDS only
+# Magic carries on past a Tcl error, so the old GDS goes first and the new one must appear.
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl $(CURDIR)/$@ > $*.log 2>&1 < /dev/null
+	@if grep -q 'Error parsing' build/layout/$*.log; then grep 'Error parsing' build/layout/$*.log; exit 1; fi
+	@test -s $@
 
 # SAR logic for d_cosim
 # vlnggen names its library after the first .v source and so writes a bare .so for
@@ -50,11 +65,29 @@ measure-tests:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/
-signoff: netlists cosim
+signoff: netlists layouts cosim
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config; done
 
-test: netlists cosim measure-tests signoff
+test: netlists layouts cosim measure-tests signoff
+
+# each block's shortest bench at the crossings, outside CI
+CROSSINGS := fast_hot_low_supply slow_cold_passives_low fast_hot_passives_high
+CROSSING_BENCHES := switch track dac_settle cdac energy cutoff noise conversion
+
+crossings: netlists layouts cosim
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	@grep -h '^row' $(CROSSINGS:%=build/crossings/%.log)
+
+# datasheet plot of the O1 difference at slow, from its own cutoff run
+plots: netlists layouts cosim
+	signoff sim $(CONFIG) cutoff --corner slow --out build/plots/cutoff
+	$(PYTHON) doc/plot_cutoff.py build/plots/cutoff slow \
+	  "signoff sim $(CONFIG) cutoff --corner slow, extracted comparator_core and cutoff_timer" doc/o1_difference.png
 
 clean:
 	rm -rf build

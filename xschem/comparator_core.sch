@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {wire estimate, extracted} 200 375 0 0 0.3 0.3 {}
 T {comparator_core: double-tail comparator with cut-off tail} 40 -700 0 0 0.5 0.5 {}
 T {clock and STOP drive} 40 -620 0 0 0.35 0.35 {}
 T {preamplifier} 940 -620 0 0 0.35 0.35 {}
@@ -154,39 +153,6 @@ N 2060 190 2060 320 {lab=VSS}
 N 2280 190 2280 320 {lab=VSS}
 N 2460 -330 2640 -330 {lab=OUTP}
 N 2220 -120 2640 -120 {lab=OUTN}
-N 140 520 2300 520 {lab=VSS}
-N 200 410 200 430 {lab=CLK}
-N 200 490 200 520 {lab=VSS}
-N 340 410 340 430 {lab=CLKB}
-N 340 490 340 520 {lab=VSS}
-N 480 410 480 430 {lab=STOP}
-N 480 490 480 520 {lab=VSS}
-N 620 410 620 430 {lab=STOPB}
-N 620 490 620 520 {lab=VSS}
-N 760 410 760 430 {lab=TAILG}
-N 760 490 760 520 {lab=VSS}
-N 900 410 900 430 {lab=TAIL}
-N 900 490 900 520 {lab=VSS}
-N 1040 410 1040 430 {lab=INP}
-N 1040 490 1040 520 {lab=VSS}
-N 1180 410 1180 430 {lab=INN}
-N 1180 490 1180 520 {lab=VSS}
-N 1320 410 1320 430 {lab=DN}
-N 1320 490 1320 520 {lab=VSS}
-N 1460 410 1460 430 {lab=DP}
-N 1460 490 1460 520 {lab=VSS}
-N 1600 410 1600 430 {lab=O1N}
-N 1600 490 1600 520 {lab=VSS}
-N 1740 410 1740 430 {lab=O1P}
-N 1740 490 1740 520 {lab=VSS}
-N 1880 410 1880 430 {lab=XN}
-N 1880 490 1880 520 {lab=VSS}
-N 2020 410 2020 430 {lab=XP}
-N 2020 490 2020 520 {lab=VSS}
-N 2160 410 2160 430 {lab=OUTN}
-N 2160 490 2160 520 {lab=VSS}
-N 2300 410 2300 430 {lab=OUTP}
-N 2300 490 2300 520 {lab=VSS}
 C {ipin.sym} 40 -300 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 260 -120 0 0 {name=p2 lab=STOP}
 C {ipin.sym} 900 -280 0 0 {name=p3 lab=INP}
@@ -242,39 +208,6 @@ C {lab_wire.sym} 1500 10 0 0 {name=l18 sig_type=std_logic lab=O1N}
 C {lab_wire.sym} 1940 60 0 0 {name=l19 sig_type=std_logic lab=O1P}
 C {lab_wire.sym} 2060 -60 0 0 {name=l20 sig_type=std_logic lab=XN}
 C {lab_wire.sym} 2280 -60 0 0 {name=l21 sig_type=std_logic lab=XP}
-C {capa.sym} 200 460 0 0 {name=CWCLK m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 200 410 0 1 {name=lw1 sig_type=std_logic lab=CLK}
-C {capa.sym} 340 460 0 0 {name=CWCLKB m=1 value=8.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 340 410 0 1 {name=lw2 sig_type=std_logic lab=CLKB}
-C {capa.sym} 480 460 0 0 {name=CWSTOP m=1 value=7f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 480 410 0 1 {name=lw3 sig_type=std_logic lab=STOP}
-C {capa.sym} 620 460 0 0 {name=CWSTOPB m=1 value=12.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 620 410 0 1 {name=lw4 sig_type=std_logic lab=STOPB}
-C {capa.sym} 760 460 0 0 {name=CWTAILG m=1 value=11f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 760 410 0 1 {name=lw5 sig_type=std_logic lab=TAILG}
-C {capa.sym} 900 460 0 0 {name=CWTAIL m=1 value=31f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 410 0 1 {name=lw6 sig_type=std_logic lab=TAIL}
-C {capa.sym} 1040 460 0 0 {name=CWINP m=1 value=8.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1040 410 0 1 {name=lw7 sig_type=std_logic lab=INP}
-C {capa.sym} 1180 460 0 0 {name=CWINN m=1 value=8.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1180 410 0 1 {name=lw8 sig_type=std_logic lab=INN}
-C {capa.sym} 1320 460 0 0 {name=CWDN m=1 value=17f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1320 410 0 1 {name=lw9 sig_type=std_logic lab=DN}
-C {capa.sym} 1460 460 0 0 {name=CWDP m=1 value=17f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1460 410 0 1 {name=lw10 sig_type=std_logic lab=DP}
-C {capa.sym} 1600 460 0 0 {name=CWO1N m=1 value=11f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1600 410 0 1 {name=lw11 sig_type=std_logic lab=O1N}
-C {capa.sym} 1740 460 0 0 {name=CWO1P m=1 value=11f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1740 410 0 1 {name=lw12 sig_type=std_logic lab=O1P}
-C {capa.sym} 1880 460 0 0 {name=CWXN m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1880 410 0 1 {name=lw13 sig_type=std_logic lab=XN}
-C {capa.sym} 2020 460 0 0 {name=CWXP m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2020 410 0 1 {name=lw14 sig_type=std_logic lab=XP}
-C {capa.sym} 2160 460 0 0 {name=CWOUTN m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2160 410 0 1 {name=lw15 sig_type=std_logic lab=OUTN}
-C {capa.sym} 2300 460 0 0 {name=CWOUTP m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 2300 410 0 1 {name=lw16 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 140 520 0 0 {name=lw0 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1330 160 0 0 {name=CKN W=2.4 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=CKP W=2.4 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1330 190 0 1 {name=l22 sig_type=std_logic lab=STOP}

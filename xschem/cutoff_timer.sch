@@ -14,7 +14,6 @@ T {starving pair, lvt 1.4/0.57, about
 1/14 of the input pair: its
 current falls as Vcm rises} 1090 -170 0 0 0.25 0.25 {}
 T {clears the ramp in reset} 760 50 0 0 0.25 0.25 {}
-T {wire estimates} 900 140 0 0 0.25 0.25 {}
 T {ramp capacitor} 1130 140 0 0 0.25 0.25 {}
 T {N heavy, regular Vt:
 the trip point places STOP
@@ -38,7 +37,7 @@ N 300 -240 620 -240 {lab=N1}
 N 300 60 620 60 {lab=N1}
 N 660 -320 660 -270 {lab=VDD}
 N 660 -210 660 -180 {lab=VS}
-N 560 -180 1000 -180 {lab=VS}
+N 560 -180 760 -180 {lab=VS}
 N 560 -180 560 -150 {lab=VS}
 N 760 -180 760 -150 {lab=VS}
 N 420 -120 520 -120 {lab=INP}
@@ -49,10 +48,6 @@ N 560 -60 760 -60 {lab=N2}
 N 660 -60 660 30 {lab=N2}
 N 660 90 660 220 {lab=VSS}
 N 660 0 1220 0 {lab=N2}
-N 1000 0 1000 70 {lab=N2}
-N 1000 130 1000 220 {lab=VSS}
-N 1120 0 1120 70 {lab=N2}
-N 1120 130 1120 220 {lab=VSS}
 N 1220 -60 1220 60 {lab=N2}
 N 1220 -60 1240 -60 {lab=N2}
 N 1220 60 1240 60 {lab=N2}
@@ -83,15 +78,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1260 -60 0 0 {name=MB1P L=0.15 W=0.42 body=VDD n
 C {sky130_fd_pr/nfet3_01v8.sym} 1260 60 0 0 {name=MB1N L=0.2 W=0.84 body=VSS nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1500 -60 0 0 {name=MB2P L=0.15 W=2.4 body=VDD nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1500 60 0 0 {name=MB2N L=0.15 W=1.2 body=VSS nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 1000 100 0 0 {name=CWN2 m=1 value=3f footprint=1206 device="wire estimate"}
 C {lab_wire.sym} 280 0 0 0 {name=l1 sig_type=std_logic lab=N1}
 C {lab_wire.sym} 720 -180 0 0 {name=l2 sig_type=std_logic lab=VS}
 C {lab_wire.sym} 940 0 0 0 {name=l3 sig_type=std_logic lab=N2}
 C {lab_wire.sym} 1420 0 0 0 {name=l4 sig_type=std_logic lab=N3}
-C {capa.sym} 1000 -150 0 0 {name=CWVS m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 -120 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 90 0 0 {name=CWN1 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 120 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {capa.sym} 1380 30 0 0 {name=CWN3 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1380 60 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 100 0 0 {name=CN2 W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
