@@ -4,6 +4,8 @@ export TMPDIR ?= /tmp
 
 CONFIG := signoff/wimsar.toml
 PYTHON ?= python3
+# a Python with the klayout module, for the layout pictures
+PYTHON_EXE ?= python3
 
 XSCHEM_CELLS := comparator_core cutoff_timer comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
@@ -83,8 +85,9 @@ crossings: netlists layouts cosim
 	done; wait
 	@grep -h '^row' $(CROSSINGS:%=build/crossings/%.log)
 
-# datasheet plot of the O1 difference at slow, from its own cutoff run
+# datasheet pictures: the O1 difference at slow from its own cutoff run, and the layouts
 plots: netlists layouts cosim
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) doc/render_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
 	signoff sim $(CONFIG) cutoff --corner slow --out build/plots/cutoff
 	$(PYTHON) doc/plot_cutoff.py build/plots/cutoff slow \
 	  "signoff sim $(CONFIG) cutoff --corner slow, extracted comparator_core and cutoff_timer" doc/o1_difference.png

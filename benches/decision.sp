@@ -20,7 +20,7 @@ VIP srcp 0 PWL(0 {vcm+va/2} {tchg} {vcm+va/2} {tchg+100p} {vcm+vb/2})
 VIN srcn 0 PWL(0 {vcm-va/2} {tchg} {vcm-va/2} {tchg+100p} {vcm-vb/2})
 
 * saved nodes
-.save v(dec) v(clkc) v(xdut.xcore.tailg) @m.xdut.xcore.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcore.xminp.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save v(dec) v(clkc) v(xdut.xcore.tailg)
 
 * control
 .control

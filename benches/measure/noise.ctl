@@ -33,9 +33,6 @@ if ok
 
   alter @VHP[dc] = $hold
   alter @VHN[dc] = $hold
-  op
-  let pair_overdrive_mv = 1000*(abs(@m.xn.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xn.xminp.msky130_fd_pr__pfet_01v8_lvt[vth]))
-  echo "pair_overdrive_mv = $&pair_overdrive_mv"
 
 * .save limits the transient only
 * The sweep starts six decades below fmax so that its last point is fmax itself.

@@ -2,7 +2,6 @@ decision case: stand-in tripping at -3.2 mV, rising 0.6 ns and falling 0.35 ns a
 
 * expect offset_mv -3.2 0.02
 * expect decision_ns 0.6 0.01
-* expect pair_overdrive_mv 507.5 2
 * expect decision_ns 0.35 0.01
 
 * parameters
@@ -52,7 +51,7 @@ xcore core
 xdut clkc inp inn dec standin
 
 * saved nodes
-.save v(dec) v(clkc) v(xdut.xcore.tailg) @m.xdut.xcore.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcore.xminp.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save v(dec) v(clkc) v(xdut.xcore.tailg)
 
 .control
 set num_threads=1

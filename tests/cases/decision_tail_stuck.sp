@@ -2,8 +2,7 @@ decision case: tail gate stuck high
 
 * expect offset_mv 3.2 0.02
 * expect_absent decision_ns
-* expect_absent pair_overdrive_mv
-* expect_said 3 decision measurements failed, so no decision figure is printed
+* expect_said 1 decision measurements failed, so no decision figure is printed
 
 * parameters
 .param vdd=1.8 vcm=0.6
@@ -52,7 +51,7 @@ xcore core
 xdut clkc inp inn dec standin
 
 * saved nodes
-.save v(dec) v(clkc) v(xdut.xcore.tailg) @m.xdut.xcore.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xdut.xcore.xminp.msky130_fd_pr__pfet_01v8_lvt[vth]
+.save v(dec) v(clkc) v(xdut.xcore.tailg)
 
 .control
 set num_threads=1

@@ -2,7 +2,6 @@ noise case: 100 kohm thermal noise behind a gain of 10, 1.99 ns integration wind
 
 * expect tint_ns 1.99 0.005
 * expect o1_hold_v 0.1722 0.001
-* expect pair_overdrive_mv 1159.0 2
 * expect noise_mv_rms 0.6453 0.005
 
 * parameters

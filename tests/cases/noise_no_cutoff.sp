@@ -2,7 +2,6 @@ noise case: STOP never rises
 
 * expect_absent tint_ns
 * expect_absent o1_hold_v
-* expect_absent pair_overdrive_mv
 * expect_absent noise_mv_rms
 * expect_said no integration window from tail on to STOP, so no noise is printed
 

@@ -140,6 +140,30 @@ switch NMOS passing 1.2 V read VIN + 0.9 V gate to body at cut-off, which no gat
 takes a channel as present from 0.3 V of gate drive (channel_vt), the onset of weak inversion of the lvt devices
 at slow.
 
+## Layout
+
+**Clock coupled onto one latch output.** In the first comparator_core layout the CLK wire ran beside OUTN in the gate
+channel and TAILG beside OUTP, so OUTN saw 1.24 fF from CLK against 0.26 fF on OUTP. The extracted core alone (core
+bench, tail held open) then decided +10 mV the wrong way at slow and Vcm 0.15 V, while the schematic decided both
+signs in 1.1 ns. OUTP and OUTN now run side by side between two VSS shields, and the clock, STOP and tail-gate wires
+reach as far right of the quad as left, so each coupling on O1P and O1N, OUTP and OUTN matches within 0.03 fF
+(`signoff run signoff/comparator_core.toml --only pex`). The same core then decided both signs in 1.3 to 1.4 ns.
+
+**Quad tracks unequal to the tail.** With the drain tracks of the quad ordered DN, DP, TAIL, DP, DN, both DP tracks
+lay next to TAIL, and DP had 8.67 fF to TAIL against 5.91 fF for DN. The order is now DP, DN, TAIL, DP, DN, with
+the gate tracks swapped between the rows for the same reason, which gives 8.32 and 8.28 fF.
+
+**The pair's well on TAIL.** With the input pair's body on TAIL its n-well put 52 fF on TAIL, of 83 fF of wiring and
+well capacitance there, and the extracted core drew 1269 fJ a decision at tt and Vcm 0.15 V against 890 fJ on the
+schematic (energy bench). The pair's body is now VDD, its dummies sit on VDD, and TAIL carries 27 fF.
+
+**Timer slower once drawn.** The ramp node N2 extracted at 5.8 fF of wiring against the 3 fF estimate, and with the
+1 x 1 um MIM ramp capacitor the cut came at an O1 common mode of 0.87 V at tt and the energy ratio rose to 0.898 and
+0.878 (`signoff sim signoff/wimsar.toml energy --corner tt`). The kit's capacitor generator also stops at 2 um, so
+the 1 um capacitor had to be drawn by hand. The capacitor is gone, and N2's own wiring now sets the ramp: cut timing
+1.50 to 3.33 at tt, slow and fast for every common mode, and O1 at STOP 0.61 to 0.78 V. The energy ratio came down only
+to 0.843 and 0.834, which the comparator energy entry above takes up.
+
 ## Benches
 
 **A meas found nothing.** The dac_settle bench took its threshold from v(vdd), which was not saved. Every node a
