@@ -1,11 +1,15 @@
 Design review
 =============
 
-The plan of wimsar was reviewed before any circuit was designed, and again later by a second reading of the plan
-and the specification. The table below keeps every fault found, with the test or run that covers it and its
-result on the current design. Unless a line says otherwise, the figures come from
-``signoff run signoff/wimsar.toml`` on the schematic netlists (no block is drawn yet), with the corners of the
-specification (tt; slow = ss, 1.62 V, -40 C; fast = ff, 1.98 V, 85 C).
+The plan of wimsar was reviewed before any circuit was designed, again by a second reading of the plan and the
+specification, and a third time on the first transistor-level converter. The tables below keep every fault found,
+with the test or run that covers it and its result on the current design.
+
+Unless a line says otherwise, a figure comes from ``signoff run signoff/wimsar.toml`` at the specification's
+corners (tt; slow = ss, 1.62 V, -40 C, resistors and capacitors high; fast = ff, 1.98 V, 85 C, low). In those runs
+comparator_core and cutoff_timer are their C-only extractions from the Magic layouts, and every other block is its
+schematic with estimated wire loads. signoff's own table labels every row of that configuration "on the
+schematic"; the run folders' ``cells.spice`` holds the extracted netlists of the two drawn cells.
 
 First review
 ------------
@@ -25,52 +29,45 @@ First review
      - high
      - Both the preamplifier pair and the timer's starving pair are pfet_01v8_lvt, and STOP turns the tail off
        through its gate with no series device.
-     - decision bench at slow (row decision_time), pair overdrive printed by the decision and noise benches
-     - decision_ns 2.38 to 2.52 ns over 30 samples (limit 3). Pair overdrive 164 to 169 mV at the start of
-       evaluation, 220 mV in the noise bench's operating point at slow and Vcm 0.6. Met on the schematic, not
-       yet on the extracted layout.
+     - decision bench at slow (row decision_time, 30 samples)
+     - 2.35 to 2.68 ns on the extracted cells (limit 3). The benches no longer print the pair's overdrive, because
+       the extraction renumbers the devices that the probe named.
    * - DR2
      - Cutting off at Vcm plus a standard PMOS threshold leaves O1 near 1.6 V, so the ratio cannot fall below
        about 0.89, and an unequal held-open variant flatters it.
      - high
-     - lvt pair, bounds on the O1 common mode at STOP, comparator_open equal to comparator but for a tied STOP
-       and no timer.
+     - lvt pair, comparator_open equal to comparator but for a tied STOP and no timer. The lower bound on the O1
+       level at STOP is closed in favour of the cut-off timing row (see DR14).
      - energy bench at tt (row energy_ratio), o1_cm_stop_v printed
-     - Ratio 0.647 at Vcm 0.6 and 0.572 at 0.15 (limit 0.75). O1 common mode at STOP 0.825 V and 0.652 V at tt
-       (bound 1.1 V at Vcm 0.6). Lower bound, from ``signoff sim ... energy`` at each corner and an operating
-       point of the latch NMOS: met at Vcm 0.6 (0.825, 0.905 and 0.715 V at tt, slow and fast), missed at Vcm
-       0.075 and 0.005 (0.620 to 0.647 V against 0.666 V at tt and 0.739 V at slow, 0.529 and 0.542 V against
-       0.601 V at fast). Listed in signoff/pending.
+     - Not met on the extracted cells: 0.843 at Vcm 0.6 and 0.834 at 0.15 (limit 0.75), O1 common mode at STOP
+       0.73 and 0.76 V. Listed in signoff/pending.
    * - DR3
      - The sampling gate has a dead band at slow for inputs between 0.7 and 1.2 V.
      - high
-     - lvt devices in the transmission gate, own rows on the on-resistance spread.
+     - Bootstrapped NMOS and a minimum lvt PMOS (DR10).
      - switch bench at every corner and at fast with 1.62 V (rows switch_spread, switch_spread_crossing)
-     - Not met: 1792 ohm at slow, 399 at tt, 182 at fast and 394 at the crossing (limit 100). The switch was
-       shrunk for the gain error of the second review's case 3, which traded the spread away. Listed in
-       signoff/pending with the attempts.
+     - 10.4 to 14.7 ohm of spread, 20.0 ohm at the crossing (limit 100).
    * - DR4
      - At the MSB step the pull-ups from VREF are near threshold at slow, so the top plate is several LSB low.
      - high
-     - pfet_01v8_lvt pull-ups in an n-well at VREF, one unit driver a unit so every group has the same time
-       constant.
+     - pfet_01v8_lvt pull-ups in an n-well at VREF, one unit driver a unit.
      - dac_settle bench at every corner (rows dac_settle_fall, dac_settle_rise), conversion row at slow
-     - Fall error 0.011 to 0.073 LSB, rise error 0 to 0.190 LSB 3 ns after the driver edge (limit 0.25).
-       Conversion at slow within 1 LSB.
+     - Fall error at most 0.029 LSB and rise error at most 0.005 LSB 3 ns after the edge (limit 0.25), with the
+       pull-up now 0.6 um for power. Conversion at slow exact at every code.
    * - DR5
      - With STOP inverted the ten conversions at tt stay right, so a fault aimed at them escapes.
      - medium
      - The timer fault is aimed at energy_ratio.
-     - fault timer_polarity in signoff/wimsar.toml
-     - With the patch the ratio rose to 0.895 at Vcm 0.6 and 0.806 at 0.15 in a copy of the tree at tt
-       (``signoff sim ... energy``), above the 0.75 limit. The fault entry reruns it in every sign-off run.
+     - fault timer_polarity
+     - The row it aims at is not met on the extracted cells, so signoff refuses the fault as a test until it is
+       (listed). On the schematic with the extracted wire loads the patch raised the ratio to 1.278 and 1.235.
    * - DR6
      - At fast the unit shrinks to about 26 fF, so 45 fF of top-plate parasitic already costs 1.6 LSB at the code
        ends.
      - high
-     - No dummy unit, 75 fF of top-plate parasitic designed at fast.
+     - No dummy unit, top-plate parasitic budgeted (DR12).
      - cdac bench at every corner (row cdac_parasitic), conversion row at fast
-     - 63.3 fF at tt, 65.6 at slow and 74.2 at fast, channel charge included. Conversion at fast within 2 LSB.
+     - 45.4 fF at fast, 47.1 at tt, 49.8 at slow (row now 53). Conversion at fast within 1 LSB.
    * - DR7
      - 128 units of 3.8 um make 4.02 pF, over the 4 pF limit.
      - medium
@@ -82,14 +79,13 @@ First review
      - medium
      - The DAC fault moves a unit from group 2 into group 4.
      - DAC fault on sndr
-     - Not run yet: the model and its sndr bench are not built (listed in signoff/pending).
+     - Not run yet: the model and its sndr bench are not built (listed).
    * - DR9
      - Returning the array to VREF while the inputs hold the top plates costs about 5.6 pJ a conversion.
      - medium
      - The array returns at edge 11 while the top plates float.
-     - power bench at tt (row analog_power), vref_energy_pj printed
-     - VREF energy 3.63 pJ a conversion, above the plan's 2.8 pJ estimate, and analog power 141.6 uW (limit
-       150). The gap to the estimate is not explained yet.
+     - power bench at tt, vref_energy_pj printed
+     - 3.41 pJ a conversion from VREF (34 uW).
 
 Second review
 -------------
@@ -109,26 +105,105 @@ Second review
        and no row sees it.
      - high
      - The interface cells are transistors in every converter run, and a row holds their delay. The flow's port
-       constraints on DACP, DACN, CMP_EN and DEC are still to be written.
+       constraints are still to be written.
      - conversion bench (row dac_delay, at most 1.17 ns)
-     - 0.73 ns at tt, 0.98 ns at slow and 0.70 ns at fast, from ``signoff sim`` at each corner. The flow
-       constraint is listed in signoff/pending.
+     - 0.51 ns at tt, 0.64 at slow, 0.47 at fast. The flow constraint is listed in signoff/pending.
    * - 2
      - Turning off only the tail lets the input pair join O1P to O1N at low common mode, so latch mismatch
        decides the low bits.
      - high
      - STOP also opens a transmission gate between each pair drain and its O1 node.
      - offset bench at Vcm 0.075 and 0.005 V (row offset_low_common_mode, 10 samples)
-     - Confirmed: before the fix the O1 difference halved within 0.2 ns at Vcm 0.15. After it the sigma over 10
-       samples is 4.5 and 5.1 mV at tt and 4.2 and 4.8 mV at fast (Vcm 0.075 and 0.005), but 15.6 and 23.0 mV
-       at slow, where the cut comes with O1 only 45 to 60 mV above the latch NMOS threshold (DR2's lower
-       bound). Open at slow and listed in signoff/pending.
+     - 5.2 to 5.8 mV at tt and fast, 5.7 and 6.2 mV at slow. Not met at slow and Vcm 0.005 (limit 6), listed.
    * - 3
-     - The sampling switch's channel charge at turn-off rises with the input and acts as some 55 fF more
-       top-plate parasitic, which breaks the gain budget at fast.
+     - The sampling switch's channel charge at turn-off rises with the input and acts as more top-plate
+       parasitic.
      - high
-     - The channel charge is counted in the parasitic row, and the switch was shrunk from 48/16 um to 16/6 um.
+     - The channel charge is counted in the parasitic row, and the bootstrapped NMOS carries a nearly constant
+       charge.
      - cdac bench (row cdac_parasitic), conversion rows
-     - Confirmed: 59.7 fF of channel charge at fast with the first switch, 129 fF in all, and 3 LSB of code
-       error at tt. With the smaller switch the parasitic is 74.2 fF at fast and the conversions are within 1
-       LSB at tt. The on-resistance spread is now out of budget (DR3), so the case stays open.
+     - 45.4 to 49.8 fF, channel charge included. Closed.
+
+Review of the first converter
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR10
+     - The 16/6 um gate (117 to 1906 ohm at slow) cannot track a -1 dBFS tone near 4.84 MHz at slow.
+     - high
+     - Bootstrapped NMOS (10 um lvt, 11 x 11 um boot capacitor), minimum lvt PMOS.
+     - track bench at every corner and at fast with 1.62 V (rows track_sndr, track_sndr_crossing)
+     - 75.7 dB at tt, 74.7 at slow, 77.5 at fast, 74.0 at the crossing (limit 58).
+   * - DR11
+     - A gate lifted to VIN + VDD meets a drain still at the previous sample at track start.
+     - high
+     - The NMOS turns on plainly in cycle 0 and is boosted from edge 1 (BOOST), the pull-down is cascoded, and
+       the boot-path wells sit on the boosted node.
+     - switch bench, largest terminal-pair voltage over VDD (rows switch_stress, switch_stress_crossing,
+       switch_hold_stress)
+     - Not met: 1.026 to 1.032 of VDD at track start, from ringing on logic-level nodes (the boosted gate stays
+       within VDD), and 1.082 at slow at the hold edge, from the gate cascode. Six attempts in doc/failures.md,
+       listed.
+   * - DR12
+     - 75 fF of top-plate parasitic at fast leaves no margin for an untrimmed offset at the code ends.
+     - high
+     - Minimum PMOS, bootstrapped NMOS, budget of 53 fF with the switch charge.
+     - cdac bench (row cdac_parasitic, now 53 fF), conversion rows
+     - 45.4 fF at fast. Worst conversion error 0 LSB at tt and slow, 1 LSB at fast.
+   * - DR13
+     - An offset that moves with the common mode misplaces the transitions of the early bits.
+     - high
+     - Timer and preamplifier retuned (DR14), kick of the held O1 pair.
+     - offset_shift bench (rows offset_shift_150, _75, _5, 30 samples)
+     - Met at tt (2.44, 2.91, 3.37 mV) and fast (1.18, 1.52, 1.96 mV). Not met at slow (4.12, 4.61, 5.12 mV,
+       limit 3.75), listed. On the schematic with the extracted wire loads the same circuit gave 2.26 to 2.82 mV
+       at slow.
+   * - DR14
+     - At slow and low common mode the cut came 0.3 ns after the O1 difference peaked.
+     - high
+     - The timer copies one preamplifier half (lvt start switch, INP/INN-gated lvt starving pair), the tail is
+       hvt so that the preamplifier's corner spread meets the timer's, and a kick from STOP through two MIM
+       capacitors lifts the held O1 pair by about 0.25 V so that the latch fires at low common mode.
+     - cutoff bench (row cutoff_timing, every corner, Vcm 0.6, 0.15, 0.075, 0.005), offset rows
+     - 1.50 to 3.33 (limit 0.9). Offset sigma 2.75 to 5.09 mV over 30 samples at Vcm 0.6 and 0.15 at every
+       corner (limit 6). The lower bound on the O1 level at STOP is closed: at slow and low common mode the
+       held-open peak comes at an O1 level near 0.47 V, below the 0.59 V latch threshold, so a cut at peak gain
+       cannot also meet that bound; the cut-off timing row replaces it, and the kick gives the latch its drive.
+   * - DR15
+     - The boot capacitors start empty, and an operating point would set the boosted node by gmin.
+     - high
+     - Reset holds SAMPLE, BOOST and CMP_EN low with the array at VREF, and the first SAMPLE rise comes 87.5 ns
+       after reset is released. Benches start the boot capacitors at 0 V.
+     - conversion rows, which count the first conversion after reset
+     - All ten codes right at tt and slow, within 1 LSB at fast.
+   * - DR16
+     - A spread within 100 ohm can still miss the tracking target.
+     - medium
+     - The tracking SNDR is the binding figure.
+     - track bench
+     - See DR10.
+   * - DR17
+     - The comparator schematics were typed out by a script with no wires.
+     - medium
+     - comparator_core, cutoff_timer and comparator are drawn in xschem with their signal paths wired; the
+       writer is gone.
+     - The rendered schematics in doc/, and LVS of the drawn cells against them
+     - LVS matches for both drawn cells (``signoff run signoff/comparator_core.toml`` and
+       ``signoff/cutoff_timer.toml``).
+   * - DR18
+     - Power sat 6 % under its limit before the switch change.
+     - high
+     - Smaller DAC driver pull-up; the comparator's energy outside the preamplifier's load still to come down.
+     - power bench at tt (row analog_power), energy bench
+     - Not met: 172.6 uW (limit 150) with the extracted comparator, which decides at low common mode now and
+       draws 1227 and 1402 fJ a decision at Vcm 0.6 and 0.15. With the first comparator the new switch and
+       drivers gave 132.4 uW. Listed.

@@ -33,8 +33,15 @@ differential gain. There is no trim: every offset in this datasheet is untrimmed
 ## Timing
 
 A conversion takes twelve CLK cycles, and cycle n starts at rising edge n. SAMPLE is high for cycles 0 to 2 (25 ns
-of tracking) and falls at edge 3. The comparator evaluates while CLK is low in cycles 3 to 10, and the logic takes
-each decision at the next rising edge. DATA loads at edge 11 and DONE is high for that cycle.
+of tracking) and falls at edge 3; the sampling NMOS is plainly driven in cycle 0 and bootstrapped in cycles 1 and 2.
+The comparator evaluates while CLK is low in cycles 3 to 10, and the logic takes each decision at the next rising
+edge. DATA loads at edge 11 and DONE is high for that cycle.
+
+While RST_N is low the switches are open, the comparator is idle and every bottom plate is at VREF, so the boot
+capacitors charge. After RST_N is released, the logic synchronises it and then runs the idle cycles 3 to 11 with the
+comparator and DAC at rest, so the first SAMPLE rise comes at least one 75 ns hold later (87.5 ns in the converter
+bench, which releases RST_N half a cycle before a rising edge). The first DONE follows one conversion after that. That
+first conversion is already right: every code bench counts it.
 
 ## Performance
 
