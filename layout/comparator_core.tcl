@@ -10,11 +10,11 @@ set yn 14.2
 set ybottom {0 10.2 9.6 9.0}
 set ymiddle {0 18.3 18.9 19.5 20.1 20.7 21.3 21.9 22.5 23.1 23.7}
 set tailmodel phvt
-set tailw 4
+set tailw 2.5
 set taill 0.15
-set o1side 3.5
-set kickside 2.4
-set wpmax [expr {max($tailw, 2)}]
+set o1side 2.8
+set kickside 2.7
+set wpmax [expr {max($tailw, 3)}]
 set yp [expr {[lindex $ymiddle end] + 0.91 + $wpmax / 2.0}]
 set ytop [list 0 [expr {$yp + $wpmax / 2.0 + 0.8}] [expr {$yp + $wpmax / 2.0 + 1.4}] [expr {$yp + $wpmax / 2.0 + 2.0}]]
 set yvdd [expr {[lindex $ytop end] + 0.9}]
@@ -26,21 +26,21 @@ proc track {list index} { return [lindex $list $index] }
 set nrow {
     MGN2 n -19 1 0.15 STOPB VSS GN
     MGN1 n -17 1 0.15 CLK TAILG GN
-    MSTN n -15 1 0.15 STOP VSS STOPB
+    MSTN n -15 2 0.15 STOP VSS STOPB
     MCKN n -13 0.5 0.15 CLK VSS CLKB
     MXP n -7 2 0.3 OUTN OUTP XP
-    MLATN nlvt -5 6 0.5 O1N XP VSS
+    MLATN nlvt -5 6 0.6 O1N XP VSS
     MRSP n -3 1 0.15 CLKB VSS O1N
     MISNN n -1 2 0.15 STOPB O1N DN
     MISPN n 1 2 0.15 STOPB DP O1P
     MRSN n 3 1 0.15 CLKB O1P VSS
-    MLATP nlvt 5 6 0.5 O1P VSS XN
+    MLATP nlvt 5 6 0.6 O1P VSS XN
     MXN n 7 2 0.3 OUTP XN OUTN
 }
 set prow {
-    MGP2 p -19 1 0.15 STOPB VDD TAILG
+    MGP2 p -19 3 0.15 STOPB VDD TAILG
     MGP1 p -17 1 0.15 CLK TAILG VDD
-    MSTP p -15 2 0.15 STOP VDD STOPB
+    MSTP p -15 0.5 0.15 STOP VDD STOPB
     MCKP p -13 1 0.15 CLK VDD CLKB
     MYP p -7 0.6 0.3 OUTN VDD OUTP
     MZP p -5 1 0.15 CLK OUTP VDD

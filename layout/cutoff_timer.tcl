@@ -18,13 +18,13 @@ set nrow {
     MI1N n 0 0.42 0.15 CLK VSS N1
     MPD n 2 0.42 0.15 N1 VSS N2
     MB1N n 8 0.84 0.2 N2 VSS N3
-    MB2N n 10 1.2 0.15 N3 VSS STOP
+    MB2N n 10 0.42 0.15 N3 VSS STOP
 }
 set prow {
-    MI1P p 0 0.84 0.15 CLK VDD N1
-    MSW plvt 2 0.84 0.35 N1 VDD VS
-    MSTA plvt 4 1.4 0.57 INP VS N2
-    MSTB plvt 6 1.4 0.57 INN N2 VS
+    MI1P p 0 0.42 0.15 CLK VDD N1
+    MSW plvt 2 2.4 0.35 N1 VDD VS
+    MSTA plvt 4 0.7 0.57 INP VS N2
+    MSTB plvt 6 0.7 0.57 INN N2 VS
     MB1P p 8 0.42 0.15 N2 VDD N3
     MB2P p 10 2.4 0.15 N3 VDD STOP
 }

@@ -10,18 +10,20 @@ T {preamplifier} 940 -620 0 0 0.35 0.35 {}
 T {latch} 1800 -620 0 0 0.35 0.35 {}
 T {holds the tail
 off in reset} 270 -500 0 0 0.25 0.25 {}
-T {cuts the tail within
-50 ps of STOP} 770 -500 0 0 0.25 0.25 {}
+T {3 um: turns the tail off
+right after STOPB falls} 770 -500 0 0 0.25 0.25 {}
 T {turns the tail on fast
 at the clock edge} 430 -285 0 0 0.25 0.25 {}
 T {matches MGN1
 in the stack} 770 -230 0 0 0.25 0.25 {}
-T {P twice N, STOPB
-fans out to four gates} 400 35 0 0 0.25 0.25 {}
+T {N strong for the cut,
+P small: STOPB has the
+reset phase to rise} 400 35 0 0 0.25 0.25 {}
 T {drives only the
 O1 reset gates} 190 255 0 0 0.25 0.25 {}
 T {hvt: the preamplifier slows
-at slow as much as the timer} 1400 -440 0 0 0.25 0.25 {}
+at slow as much as the timer;
+5 um keeps O1 low at the cut} 1400 -440 0 0 0.25 0.25 {}
 T {15 um2 for 4.5 mV offset
 sigma, well on VDD keeps
 52 fF of well off TAIL} 1100 -320 0 0 0.25 0.25 {}
@@ -35,13 +37,13 @@ T {as MISNP} 1380 -40 0 0 0.25 0.25 {}
 T {as MISNN} 1680 -90 0 0 0.25 0.25 {}
 T {O1 reset, clears
 1 V in 0.5 ns} 800 190 0 0 0.25 0.25 {}
-T {26 fF sets the
+T {18 fF sets the
 integration slope} 1160 205 0 0 0.25 0.25 {}
 T {as MRSP} 1610 205 0 0 0.25 0.25 {}
 T {matches CO1N} 1770 205 0 0 0.25 0.25 {}
-T {lifts O1 by 0.25 V at
-STOP so the latch still
-fires at low Vcm} 1340 205 0 0 0.25 0.25 {}
+T {lifts O1 by about 0.35 V
+at STOP so the latch fires
+fast at slow and low Vcm} 1340 205 0 0 0.25 0.25 {}
 T {matches CKN} 1910 205 0 0 0.25 0.25 {}
 T {output reset
 while CLK is low} 1720 -525 0 0 0.25 0.25 {}
@@ -55,7 +57,7 @@ for offset} 1970 -160 0 0 0.25 0.25 {}
 T {as MXN} 2300 -160 0 0 0.25 0.25 {}
 T {lvt so O1 near 0.5 V
 still fires the latch,
-3 um2 for offset} 2070 205 0 0 0.25 0.25 {}
+3.6 um2 for offset} 2070 205 0 0 0.25 0.25 {}
 T {matches MLATP} 2290 205 0 0 0.25 0.25 {}
 N 40 -560 2460 -560 {lab=VDD}
 N 40 320 2280 320 {lab=VSS}
@@ -163,25 +165,25 @@ C {iopin.sym} 40 -560 0 1 {name=p7 lab=VDD}
 C {iopin.sym} 40 320 0 1 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} 140 100 0 0 {name=MCKP L=0.15 W=1 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 140 220 0 0 {name=MCKN L=0.15 W=0.5 body=VSS nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 340 -200 0 0 {name=MSTP L=0.15 W=2 body=VDD nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 340 -40 0 0 {name=MSTN L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 340 -200 0 0 {name=MSTP L=0.15 W=0.5 body=VDD nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 -40 0 0 {name=MSTN L=0.15 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 460 -460 0 0 {name=MGP1 L=0.15 W=1 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 660 -460 0 1 {name=MGP2 L=0.15 W=1 body=VDD nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 660 -460 0 1 {name=MGP2 L=0.15 W=3 body=VDD nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 620 -300 0 0 {name=MGN1 L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 660 -200 0 1 {name=MGN2 L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1280 -400 0 0 {name=MTAIL L=0.15 W=8 body=VDD nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1280 -400 0 0 {name=MTAIL L=0.15 W=5 body=VDD nf=2 mult=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 980 -280 0 0 {name=MINP L=0.75 W=20 body=VDD nf=4 mult=1 ad=5.9 as=11.85 pd=27.4 ps=47.7 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1620 -280 0 1 {name=MINN L=0.75 W=20 body=VDD nf=4 mult=1 ad=5.9 as=11.85 pd=27.4 ps=47.7 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 980 160 0 0 {name=MRSP L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1580 160 0 0 {name=MRSN L=0.15 W=1 body=VSS nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 160 0 0 {name=CO1N W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 160 0 0 {name=CO1P W=3.5 L=3.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 160 0 0 {name=CO1N W=2.8 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 160 0 0 {name=CO1P W=2.8 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 980 -120 0 0 {name=MISNN L=0.15 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1260 -120 2 0 {name=MISNP L=0.35 W=2 body=VDD nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1620 -120 0 1 {name=MISPN L=0.15 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1340 -120 2 1 {name=MISPP L=0.35 W=2 body=VDD nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2040 160 0 0 {name=MLATP L=0.5 W=6 body=VSS nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2260 160 0 0 {name=MLATN L=0.5 W=6 body=VSS nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2040 160 0 0 {name=MLATP L=0.6 W=6 body=VSS nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2260 160 0 0 {name=MLATN L=0.6 W=6 body=VSS nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2080 -200 0 1 {name=MXN L=0.3 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2260 -200 0 0 {name=MXP L=0.3 W=2 body=VSS nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 2080 -400 0 1 {name=MYN L=0.3 W=0.6 body=VDD nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -208,7 +210,7 @@ C {lab_wire.sym} 1500 10 0 0 {name=l18 sig_type=std_logic lab=O1N}
 C {lab_wire.sym} 1940 60 0 0 {name=l19 sig_type=std_logic lab=O1P}
 C {lab_wire.sym} 2060 -60 0 0 {name=l20 sig_type=std_logic lab=XN}
 C {lab_wire.sym} 2280 -60 0 0 {name=l21 sig_type=std_logic lab=XP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1330 160 0 0 {name=CKN W=2.4 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=CKP W=2.4 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1330 160 0 0 {name=CKN W=2.7 L=2.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 160 0 0 {name=CKP W=2.7 L=2.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1330 190 0 1 {name=l22 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 1900 190 0 1 {name=l23 sig_type=std_logic lab=STOP}

@@ -92,6 +92,53 @@ in the clock buffer, 75 fJ in the tail gate, 70 fJ on STOPB and 40 fJ on CLKB. S
 STOP inverter (1/0.5) and a smaller STOP driver (1.2/0.6) each left the energy within 25 fJ and raised the ratio. Only
 the ratio row (0.741 and 0.725) is met.
 
+**Energy on the extracted cells.** With both cells extracted the timer cut late (O1 common mode 0.73 V at STOP at tt)
+and the comparator drew 1227 and 1402 fJ a decision at Vcm 0.6 and 0.15 V, a ratio of 0.843 and 0.834, with the
+converter at 172.6 uW. Unless stated, energy and ratio come from `signoff sim signoff/wimsar.toml energy --corner tt`
+(Vcm 0.6 / 0.15 V), the decision time from `decision --corner slow --samples 10`, the cut timing from `cutoff` at tt,
+slow and fast and power from `power --corner tt`, all on the extracted cells. The decision bench reads the input pair's
+overdrive from the schematic device name (xminp), which the extracted netlist does not carry, so it prints nothing on
+the layout. Its decision times here come from a scratch copy of the bench without that probe.
+
+A deck with one supply for each branch (tt, Vcm 0.6 V, attempt 7) split the decision as follows: clock buffer and
+decision latch 115 fJ, tail and input pair 323 fJ, latch 148 fJ, STOPB inverter 97 fJ, tail gate drive 77 fJ, CLKB
+38 fJ and the timer 285 fJ, of which 189 fJ is the STOP driver charging the kick capacitors, the isolation gates and
+the STOP wiring. The tail gate rose 0.3 ns after STOP at tt, so the tail kept charging DN and DP after the cut.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | starving pair 2/0.57 | 1235 / 1433 fJ, ratio 0.848 / 0.853; the pair's drain load slows the ramp at low Vcm |
+| 2 | start switch MSW 1.68/0.35, then 2.4/0.35 | 1184 / 1346 and 1176 / 1338 fJ, ratio 0.813 / 0.801 and 0.807 / 0.796; decision 3.51 ns with 1.68 |
+| 3 | as 2 (2.4), tail 6 or 5 um | ratio 0.762 / 0.733 and 0.734 / 0.697; the slow decision bench finds no decision in the cycle for most samples |
+| 4 | O1 MIM 2.5 um, kick MIM 1.8 um, latch inputs 4/0.5, each alone | ratio 0.870 / 0.843, 0.798 / 0.784 and 0.844 / 0.824 |
+| 5 | tail gate pull-up MGP2 3 um, STOPB pull-down MSTN 2 um | 1184 / 1321 fJ, ratio 0.810 / 0.784, decision 2.79 ns |
+| 6 | as 5, tail 6 um, O1 MIM 2.8 um | 1110 / 1212 fJ, ratio 0.810 / 0.761, decision 2.66 ns; without 5 it was 1146 / 1281 fJ and 162.9 uW |
+| 7 | as 6, MSW 1.2 um | 1084 / 1176 fJ, ratio 0.790 / 0.738, decision 2.82 ns |
+| 8 | as 7, MSTP 0.5 um, MB2N 0.42 um, MI1P 0.42 um | 1043 / 1124 fJ, ratio 0.760 / 0.705, decision 2.99 ns |
+| 9 | as 8, MSW 0.84 um, isolation devices 1 um | ratio 0.802 / 0.741: the held-open variant lost 60 fJ of O1 and DN load |
+| 10 | as 8, latch inputs 7/0.5 | ratio 0.743 / 0.692, decision 3.00 ns; with MSW 1 um 0.756 and 2.72 ns, 152.6 uW; fails DRC, the NMOS row has room for 6 um |
+| 11 | as 8, kick MIM 2.7 um, with latch inputs 6/0.5 or 6/0.6 | ratio 0.769 and 0.752, decision 2.80 and 2.90 ns |
+| 12 | as 11 (6/0.6), tail 5 um, MSW 0.84 um | 1057 / 1132 fJ, ratio 0.745 / 0.690, decision 2.93 ns, 151.2 uW |
+| 13 | as 12, MSW 2.4 um and a smaller starving pair (0.84/0.57, 0.7/0.57, 0.6/0.57, 0.6/0.5) | the STOP delay at slow over tt (Vcm 0.6 V) rose from 1.85 to 1.93, 2.00, 2.08 and 2.01; with 0.7/0.57 1054 / 1079 fJ, ratio 0.743 / 0.657; with 0.6/0.5 1036 / 1066 fJ, ratio 0.731 / 0.650, decision 2.92 ns (30 samples) and 146.7 uW, but noise 1.53 mV at fast and Vcm 0.15 V against 1.10 mV before |
+| 14 | as 13, tail 4 um, with O1 MIM 2.4 um and kick MIM 3 um | ratio 0.703 / 0.618 but decision 3.22 ns; with both 0.730 / 0.642, 2.80 ns and 145.0 uW, but offset sigma at fast (10 samples) 6.6 and 6.9 mV at Vcm 0.15 and 0.005 V against 4.8 and 5.6 mV before, and a mean offset near -8 mV |
+
+The noise bench reads the same device name, so noise is taken on the schematic (`noise --corner fast --schematic`,
+Vcm 0.15 V): 1.18 mV for attempt 12, 1.39 and 1.40 mV for the starving pairs 0.7/0.57 and 0.6/0.57 of attempt 13
+before nrd and nrs followed the new widths (1.46 mV after), and 1.53 mV for 0.6/0.5. The shorter integration before an earlier cut widens the noise bandwidth.
+
+Attempt 13 with the 0.7/0.57 starving pair met the energy and power rows, and the cells now carry it. The offset row
+it moves was not met before either: the full run on the earlier sizes gave 6.23 mV at slow and Vcm 0.005 V. Its full run on the extracted cells: ratio 0.743 and 0.657 (1054 and 1079 fJ), 147.7 uW,
+decision 2.90 ns at slow (30 samples), cut timing 2.01 or more at every corner and common mode, offset sigma 3.9, 3.9
+and 4.5 mV at tt, slow and fast (Vcm 0.15 V, 30 samples), noise 1.46 mV at fast on the schematic, timer tracking
+0.79 at fast (0.89 before), but offset_low_common_mode 6.04 mV at fast and Vcm 0.005 V (10 samples, 5.61 mV before).
+The 0.6/0.5 pair kept that row (5.87 mV) and lost noise (1.53 mV). core_decision at slow is 2.03 ns with the 5 um
+tail against 1.77 ns before, within that row's 3 ns.
+
+The cut at slow bounds everything else: the hvt tail makes the preamplifier's peak 3.1 times
+later at slow than at tt, while the timer slowed only 1.85 times, so a cut early enough to save energy at tt left the
+latch too little O1 at slow. A starving pair that sets most of the delay follows its square law at slow, which widens
+the timer's spread to about 2, and a wider kick restores the latch's drive at slow.
+
 ## Sampling switch and DAC
 
 **Slower switch gate edges broke the hold.** Gate-drive inverters at L = 0.6 um cut the channel charge from 59.7 to
