@@ -61,4 +61,11 @@ tran 5p $&tstop
 .endc
 
 .include $ROOT/benches/measure/cutoff.ctl
+
+* waveforms for the datasheet plot, in the run's own folder
+.control
+let o1_cut = v(xa.xcore.o1p) - v(xa.xcore.o1n)
+let o1_open = v(xb.xcore.o1p) - v(xb.xcore.o1n)
+wrdata cutoff_waveforms.txt o1_cut o1_open v(xa.stop) v(clka)
+.endc
 .end

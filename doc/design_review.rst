@@ -30,7 +30,7 @@ First review
      - Both the preamplifier pair and the timer's starving pair are pfet_01v8_lvt, and STOP turns the tail off
        through its gate with no series device.
      - decision bench at slow (row decision_time, 30 samples)
-     - 2.35 to 2.68 ns on the extracted cells (limit 3). The benches no longer print the pair's overdrive, because
+     - 2.46 to 2.90 ns on the extracted cells (limit 3). The benches no longer print the pair's overdrive, because
        the extraction renumbers the devices that the probe named.
    * - DR2
      - Cutting off at Vcm plus a standard PMOS threshold leaves O1 near 1.6 V, so the ratio cannot fall below
@@ -39,8 +39,8 @@ First review
      - lvt pair, comparator_open equal to comparator but for a tied STOP and no timer. The lower bound on the O1
        level at STOP is closed in favour of the cut-off timing row (see DR14).
      - energy bench at tt (row energy_ratio), o1_cm_stop_v printed
-     - Not met on the extracted cells: 0.843 at Vcm 0.6 and 0.834 at 0.15 (limit 0.75), O1 common mode at STOP
-       0.73 and 0.76 V. Listed in signoff/pending.
+     - 0.743 at Vcm 0.6 and 0.657 at 0.15 on the extracted cells (limit 0.75), O1 common mode at STOP 0.58 and
+       0.49 V. The stretch ratio of 0.5 is missed.
    * - DR3
      - The sampling gate has a dead band at slow for inputs between 0.7 and 1.2 V.
      - high
@@ -59,8 +59,8 @@ First review
      - medium
      - The timer fault is aimed at energy_ratio.
      - fault timer_polarity
-     - The row it aims at is not met on the extracted cells, so signoff refuses the fault as a test until it is
-       (listed). On the schematic with the extracted wire loads the patch raised the ratio to 1.278 and 1.235.
+     - Caught: in the sign-off run the patched copy fails energy_ratio at tt. On the sizes before the last
+       energy change the patch raised the ratio to 1.358 and 1.314 (``signoff sim ... energy`` in a scratch copy).
    * - DR6
      - At fast the unit shrinks to about 26 fF, so 45 fF of top-plate parasitic already costs 1.6 LSB at the code
        ends.
@@ -85,7 +85,7 @@ First review
      - medium
      - The array returns at edge 11 while the top plates float.
      - power bench at tt, vref_energy_pj printed
-     - 3.41 pJ a conversion from VREF (34 uW).
+     - 3.39 pJ a conversion from VREF (34 uW).
 
 Second review
 -------------
@@ -107,14 +107,14 @@ Second review
      - The interface cells are transistors in every converter run, and a row holds their delay. The flow's port
        constraints are still to be written.
      - conversion bench (row dac_delay, at most 1.17 ns)
-     - 0.51 ns at tt, 0.64 at slow, 0.47 at fast. The flow constraint is listed in signoff/pending.
+     - 0.50 ns at tt, 0.64 at slow, 0.47 at fast. The flow constraint is listed in signoff/pending.
    * - 2
      - Turning off only the tail lets the input pair join O1P to O1N at low common mode, so latch mismatch
        decides the low bits.
      - high
      - STOP also opens a transmission gate between each pair drain and its O1 node.
      - offset bench at Vcm 0.075 and 0.005 V (row offset_low_common_mode, 10 samples)
-     - 5.2 to 5.8 mV at tt and fast, 5.7 and 6.2 mV at slow. Not met at slow and Vcm 0.005 (limit 6), listed.
+     - 5.25 to 5.62 mV at tt and slow, 5.91 and 6.04 mV at fast. Not met at fast and Vcm 0.005 (limit 6), listed.
    * - 3
      - The sampling switch's channel charge at turn-off rises with the input and acts as more top-plate
        parasitic.
@@ -142,7 +142,7 @@ Review of the first converter
      - high
      - Bootstrapped NMOS (10 um lvt, 11 x 11 um boot capacitor), minimum lvt PMOS.
      - track bench at every corner and at fast with 1.62 V (rows track_sndr, track_sndr_crossing)
-     - 75.7 dB at tt, 74.7 at slow, 77.5 at fast, 74.0 at the crossing (limit 58).
+     - 75.9 dB at tt, 74.7 at slow, 77.5 at fast, 74.0 at the crossing (limit 58).
    * - DR11
      - A gate lifted to VIN + VDD meets a drain still at the previous sample at track start.
      - high
@@ -164,9 +164,7 @@ Review of the first converter
      - high
      - Timer and preamplifier retuned (DR14), kick of the held O1 pair.
      - offset_shift bench (rows offset_shift_150, _75, _5, 30 samples)
-     - Met at tt (2.44, 2.91, 3.37 mV) and fast (1.18, 1.52, 1.96 mV). Not met at slow (4.12, 4.61, 5.12 mV,
-       limit 3.75), listed. On the schematic with the extracted wire loads the same circuit gave 2.26 to 2.82 mV
-       at slow.
+     - 1.32 to 1.61 mV at tt, 1.73 to 2.33 at slow, 1.06 to 1.38 at fast (limit 3.75).
    * - DR14
      - At slow and low common mode the cut came 0.3 ns after the O1 difference peaked.
      - high
@@ -174,7 +172,7 @@ Review of the first converter
        hvt so that the preamplifier's corner spread meets the timer's, and a kick from STOP through two MIM
        capacitors lifts the held O1 pair by about 0.25 V so that the latch fires at low common mode.
      - cutoff bench (row cutoff_timing, every corner, Vcm 0.6, 0.15, 0.075, 0.005), offset rows
-     - 1.50 to 3.33 (limit 0.9). Offset sigma 2.75 to 5.09 mV over 30 samples at Vcm 0.6 and 0.15 at every
+     - 2.01 to 3.79 (limit 0.9). Offset sigma 2.95 to 4.55 mV over 30 samples at Vcm 0.6 and 0.15 at every
        corner (limit 6). The lower bound on the O1 level at STOP is closed: at slow and low common mode the
        held-open peak comes at an O1 level near 0.47 V, below the 0.59 V latch threshold, so a cut at peak gain
        cannot also meet that bound; the cut-off timing row replaces it, and the kick gives the latch its drive.
@@ -202,8 +200,9 @@ Review of the first converter
    * - DR18
      - Power sat 6 % under its limit before the switch change.
      - high
-     - Smaller DAC driver pull-up; the comparator's energy outside the preamplifier's load still to come down.
+     - Smaller DAC driver pull-up; on the comparator a 5 um tail, smaller O1 and wider kick capacitors, a faster
+       timer start and a 0.7 um starving pair, sized on the extracted cells.
      - power bench at tt (row analog_power), energy bench
-     - Not met: 172.6 uW (limit 150) with the extracted comparator, which decides at low common mode now and
-       draws 1227 and 1402 fJ a decision at Vcm 0.6 and 0.15. With the first comparator the new switch and
-       drivers gave 132.4 uW. Listed.
+     - 147.7 uW (limit 150), 13 uW over the 135 uW target: the comparator, which now decides at low common mode
+       with its layout loads, draws 1054 and 1079 fJ a decision at Vcm 0.6 and 0.15. Before this sizing it drew
+       1227 and 1402 fJ and the converter 172.6 uW (doc/failures.md).

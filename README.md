@@ -32,28 +32,32 @@ blocks as schematics, "schematic" means schematics with estimated wire loads. si
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Ten conversions, first after reset included, worst error (LSB) | 2 | 0 | 0 | 1 | extracted | met |
-| Comparator offset sigma, Vcm 0.6 / 0.15 (mV, 30 samples) | 6 | 3.12 / 4.79 | 2.75 / 5.09 | 3.60 / 4.54 | extracted | met |
-| Offset sigma, Vcm 0.075 / 0.005 (mV, 10 samples) | 6 | 5.37 / 5.80 | 5.69 / 6.23 | 5.17 / 5.61 | extracted | open |
-| Offset shift from Vcm 0.6 to 0.15 / 0.075 / 0.005 (mV sigma, 30 samples) | 3.75 | 2.44 / 2.91 / 3.37 | 4.12 / 4.61 / 5.12 | 1.18 / 1.52 / 1.96 | extracted | open |
-| Cut-off timing, O1 difference at the cut over the held-open peak | at least 0.9 | 1.50 to 2.73 | 1.52 to 1.89 | 2.57 to 3.33 | extracted | met |
-| Decision time, 1 mV beyond offset (ns, 30 samples) | 3 | | 2.68 | | extracted | met |
-| Energy ratio, Vcm 0.6 / 0.15 | 0.75 | 0.843 / 0.834 | | | extracted | open |
-| Analog power at 10 MS/s (uW) | 150 | 172.6 | | | extracted | open |
-| Input-referred noise, .noise estimate, Vcm 0.6 / 0.15 (mV rms) | 1.5 | 0.37 / 0.45 | | | extracted | met |
+| Comparator offset sigma, Vcm 0.6 / 0.15 (mV, 30 samples) | 6 | 2.99 / 3.93 | 2.95 / 3.88 | 3.61 / 4.55 | extracted | met |
+| Offset sigma, Vcm 0.075 / 0.005 (mV, 10 samples) | 6 | 5.25 / 5.40 | 5.34 / 5.62 | 5.91 / 6.04 | extracted | open |
+| Offset shift from Vcm 0.6 to 0.15 / 0.075 / 0.005 (mV sigma, 30 samples) | 3.75 | 1.32 / 1.48 / 1.61 | 1.73 / 2.01 / 2.33 | 1.06 / 1.24 / 1.38 | extracted | met |
+| Cut-off timing, O1 difference at the cut over the held-open peak | at least 0.9 | 3.21 to 3.53 | 2.01 to 2.66 | 3.75 to 3.79 | extracted | met |
+| Decision time, 1 mV beyond offset (ns, 30 samples) | 3 | | 2.90 | | extracted | met |
+| Energy ratio, Vcm 0.6 / 0.15 | 0.75 | 0.743 / 0.657 | | | extracted | met |
+| Analog power at 10 MS/s (uW) | 150 | 147.7 | | | extracted | met |
+| Input-referred noise, .noise estimate, Vcm 0.6 / 0.15 (mV rms) | 1.5 | 0.43 / 0.57 | 0.20 / 0.32 | 0.72 / 0.87 | extracted | met |
 | Switch on-resistance spread (ohm) | 100 | 10.9 | 14.7 | 10.4 (20.0 at 1.62 V) | schematic | met |
-| Sampled -1 dBFS tone at 4.84 MHz, SNDR (dB) | at least 58 | 75.7 | 74.7 | 77.5 (74.0 at 1.62 V) | schematic | met |
+| Sampled -1 dBFS tone at 4.84 MHz, SNDR (dB) | at least 58 | 75.9 | 74.7 | 77.5 (74.0 at 1.62 V) | schematic | met |
 | Largest switch device voltage over VDD, track start / hold edge | 1 | 1.026 / 1.035 | 1.032 / 1.082 | 1.027 / 1.027 | schematic | open |
 | Hold droop over 75 ns (LSB) | 0.25 | 0.0001 | 0.000004 | 0.017 | schematic | met |
 | DAC settling 3 ns after the MSB step, fall / rise (LSB) | 0.25 | 0.002 / 0.0004 | 0.029 / 0.005 | 0.002 / 0.0001 | schematic | met |
 | Array capacitance a side (pF) | 4 | 3.863 | | | schematic | met |
 | Top-plate parasitic a side, switch charge included (fF) | 53 | 47.1 | 49.8 | 45.4 | schematic | met |
-| CLK to MSB driver input (ns) | 1.17 | 0.51 | 0.64 | 0.47 | extracted | met |
+| CLK to MSB driver input (ns) | 1.17 | 0.50 | 0.64 | 0.47 | extracted | met |
 | SNDR on the model, logic flow, model agreement | | | | | | not built |
+
+The stretch energy ratio of 0.5 is missed (0.657 at best). The comparator draws 1054 fJ a decision at Vcm 0.6 and
+1079 fJ at 0.15 against 1418 and 1641 fJ for its held-open variant; VREF takes 3.39 pJ a conversion and VDD
+113.8 uW. The crossings of the specification's ranges are in doc/crossings.md.
 
 The noise row is a .noise estimate, as ngspice has no periodic noise analysis; the specification asks for it on
 the schematic, and it now runs on the extracted core, because signoff simulates a drawn cell's extraction in every
-bench. The drawn cells' own configurations add a decision time of the core alone with its tail held open (0.58 to
-1.77 ns against 3 ns), the timer's delay (at most 3 ns) and its fall with the common mode (delay at Vcm 0.005 over
+bench. The drawn cells' own configurations add a decision time of the core alone with its tail held open (at most
+3 ns; 2.03 ns at slow), the timer's delay (at most 3 ns) and its fall with the common mode (delay at Vcm 0.005 over
 that at 0.6, at most 0.95), DRC, LVS and a planted layout fault.
 
 Run times at one corner on one core (`signoff sim` under `time`, CPU time): conversion 3.3 minutes, track 5.3
@@ -64,7 +68,7 @@ minutes, power 2.4 minutes, switch 1.9 minutes, cdac 69 s, dac_settle 34 s, offs
 
 | Block | Source | Contents |
 |---|---|---|
-| comparator_core | xschem/comparator_core.sch, layout/comparator_core.tcl | lvt PMOS input pair (20/0.75, nf 4, well on VDD) as a common-centroid ABBA/BAAB quad with dummies, hvt tail that STOP turns off through its gate, NMOS reset and 3.5 x 3.5 um MIM on O1P and O1N, STOP-driven gates that isolate O1 from the pair, kick MIM from STOP onto each O1, NMOS-input latch with PMOS reset |
+| comparator_core | xschem/comparator_core.sch, layout/comparator_core.tcl | lvt PMOS input pair (20/0.75, nf 4, well on VDD) as a common-centroid ABBA/BAAB quad with dummies, hvt tail (5/0.15, two fingers) that STOP turns off through its gate, NMOS reset and 2.8 x 2.8 um MIM on O1P and O1N, STOP-driven gates that isolate O1 from the pair, 2.7 x 2.7 um kick MIM from STOP onto each O1, NMOS-input latch with PMOS reset |
 | cutoff_timer | xschem/cutoff_timer.sch, layout/cutoff_timer.tcl | current-starved delay line started by the evaluation edge; its first stage copies a preamplifier half, with the starving lvt pair gated by INP and INN; output STOP |
 | comparator | xschem/comparator.sch | core, timer, local clock buffer and a NAND set-reset latch holding DEC, in kit cells |
 | comparator_open | cells/comparator_open.spice | the held-open variant for the energy comparison: STOP tied low and no timer |
