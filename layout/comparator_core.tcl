@@ -102,30 +102,16 @@ foreach {name x} {MZP -5 MISNP -3 MISPP 3 MZN 5} {
 }
 
 # links between the channels
-# net x bottom middle top
-set links {
-    TAILG -18 1 1 1
-    STOPB -14 1 1 1
-    CLKB -12 1 1 1
-    OUTP -6 1 1 1
-    O1N -2 1 1 1
-    O1P 2 1 1 1
-    OUTN 6 1 1 1
-    DN -8 1 0 1
-    DP 8 1 0 1
-}
-foreach {net x inbottom inmiddle intop} $links {
-    set y1 [track $ybottom $bottomtrack($net)]
-    set y2 [track $ytop $toptrack($net)]
-    vwire metal2 $x $y1 $y2
-    via1 $x $y1
-    via1 $x $y2
-    lappend bottomspan($net) $x
-    lappend topspan($net) $x
-    if {$inmiddle} {
-        via1 $x [track $ymiddle $middletrack($net)]
-        lappend middlespan($net) $x
-    }
+links {
+    TAILG -18 1
+    STOPB -14 1
+    CLKB -12 1
+    OUTP -6 1
+    O1N -2 1
+    O1P 2 1
+    OUTN 6 1
+    DN -8 0
+    DP 8 0
 }
 
 # OUTP and OUTN run between VSS shields, and the clock and STOP wires reach as far right as left

@@ -48,19 +48,7 @@ foreach {name x net} {MSTA 4 INP MSTB 6 INN} {
 }
 
 # links between the channels
-foreach {net x inmiddle} {N1 1 1 N2 3 1 N3 9 1 STOP 11 0} {
-    set y1 [lindex $ybottom $bottomtrack($net)]
-    set y2 [lindex $ytop $toptrack($net)]
-    vwire metal2 $x $y1 $y2
-    via1 $x $y1
-    via1 $x $y2
-    lappend bottomspan($net) $x
-    lappend topspan($net) $x
-    if {$inmiddle} {
-        via1 $x [lindex $ymiddle $middletrack($net)]
-        lappend middlespan($net) $x
-    }
-}
+links {N1 1 1 N2 3 1 N3 9 1 STOP 11 0}
 foreach net {INP INN CLK} {
     lappend middlespan($net) -1
 }

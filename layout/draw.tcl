@@ -120,3 +120,24 @@ proc spanwires {spanname tracks trackname} {
         hwire metal1 [lindex $tracks $track($net)] [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]
     }
 }
+
+# metal2 links from a net's bottom-channel track to its top-channel track, with a via on its middle
+# track where the net has one there; each link is net x in-middle
+proc links {list} {
+    foreach name {ybottom ytop ymiddle bottomtrack toptrack middletrack bottomspan topspan middlespan} {
+        upvar $name $name
+    }
+    foreach {net x inmiddle} $list {
+        set y1 [lindex $ybottom $bottomtrack($net)]
+        set y2 [lindex $ytop $toptrack($net)]
+        vwire metal2 $x $y1 $y2
+        via1 $x $y1
+        via1 $x $y2
+        lappend bottomspan($net) $x
+        lappend topspan($net) $x
+        if {$inmiddle} {
+            via1 $x [lindex $ymiddle $middletrack($net)]
+            lappend middlespan($net) $x
+        }
+    }
+}
