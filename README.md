@@ -62,7 +62,8 @@ that at 0.6, at most 0.95), DRC, LVS and a planted layout fault.
 
 Run times at one corner on one core (`signoff sim` under `time`, CPU time): conversion 3.3 minutes, track 5.3
 minutes, power 2.4 minutes, switch 1.9 minutes, cdac 69 s, dac_settle 34 s, offset about 3 s and offset_shift about
-11 s a sample, decision about 4 s a sample, cutoff 6 s, energy 5 s, noise 2 s, core 4 s and timer 2 s.
+11 s a sample, decision about 4 s a sample, cutoff 6 s, energy 5 s, noise 2 s, core 4 s and timer 2 s. The whole of
+`.ci/run` on a clean clone took 12 minutes on 8 cores (`make test` 722 s), and its figures equal those in the table.
 
 ## Blocks
 
