@@ -47,7 +47,7 @@ aoutputs [sample_d boost_d cmp_en_d
 .model sar_control d_cosim(simulation="$ROOT/build/cosim/sar_cosim.so" delay=100p)
 
 * switch and driver inputs
-* Each unit driver adds about 6 fF of gate, so the group of 64 takes a buf_8 and the smaller groups scale down.
+* Each unit driver adds about 3.5 fF of gate, so the group of 64 takes a buf_8 and the smaller groups scale down.
 xsamplebuffer sample_l VSS VSS VDD VDD sample sky130_fd_sc_hd__buf_2
 xboostbuffer boost_l VSS VSS VDD VDD boost sky130_fd_sc_hd__buf_2
 xbufferp6 dp6_l VSS VSS VDD VDD dp6 sky130_fd_sc_hd__buf_8

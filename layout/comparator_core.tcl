@@ -18,7 +18,6 @@ set wpmax [expr {max($tailw, 3)}]
 set yp [expr {[lindex $ymiddle end] + 0.91 + $wpmax / 2.0}]
 set ytop [list 0 [expr {$yp + $wpmax / 2.0 + 0.8}] [expr {$yp + $wpmax / 2.0 + 1.4}] [expr {$yp + $wpmax / 2.0 + 2.0}]]
 set yvdd [expr {[lindex $ytop end] + 0.9}]
-proc track {list index} { return [lindex $list $index] }
 
 
 # NMOS row: logic at the left, then the latch side of OUTP, O1N and DN, mirrored for the other side
@@ -69,14 +68,14 @@ foreach side {-1 1} half {A B} {
     vwire metal2 $xsource $yp $yvdd
     via1 $xsource $yvdd
     via1 $xdrain $yp
-    vwire metal2 $xdrain $yp [track $ytop 3]
-    via1 $xdrain [track $ytop 3]
+    vwire metal2 $xdrain $yp [lindex $ytop 3]
+    via1 $xdrain [lindex $ytop 3]
     lappend topspan(TAIL) $xdrain
     sparepad $x [expr {$yp + $tailw / 2.0}] $taill 1
     set yg [expr {$yp - $tailw / 2.0 - 0.45}]
     via1 $x $yg
-    vwire metal2 $x $yg [track $ymiddle 4]
-    via1 $x [track $ymiddle 4]
+    vwire metal2 $x $yg [lindex $ymiddle 4]
+    via1 $x [lindex $ymiddle 4]
     lappend middlespan(TAILG) $x
 }
 lappend topspan(TAIL) -10 10
@@ -85,19 +84,19 @@ lappend topspan(TAIL) -10 10
 foreach {nname x pname} {MGN2 -19 MGP2 MGN1 -17 MGP1 MSTN -15 MSTP MCKN -13 MCKP MXP -7 MYP MXN 7 MYN} {
     set net [lindex $nrow [expr {[lsearch $nrow $nname] + 5}]]
     vwire metal2 $x $gatey($nname) $gatey($pname)
-    via1 $x [track $ymiddle $middletrack($net)]
+    via1 $x [lindex $ymiddle $middletrack($net)]
     lappend middlespan($net) $x
 }
 foreach {name x} {MLATN -5 MRSP -3 MISNN -1 MISPN 1 MRSN 3 MLATP 5} {
     set net [lindex $nrow [expr {[lsearch $nrow $name] + 5}]]
-    vwire metal2 $x $gatey($name) [track $ymiddle $middletrack($net)]
-    via1 $x [track $ymiddle $middletrack($net)]
+    vwire metal2 $x $gatey($name) [lindex $ymiddle $middletrack($net)]
+    via1 $x [lindex $ymiddle $middletrack($net)]
     lappend middlespan($net) $x
 }
 foreach {name x} {MZP -5 MISNP -3 MISPP 3 MZN 5} {
     set net [lindex $prow [expr {[lsearch $prow $name] + 5}]]
-    vwire metal2 $x $gatey($name) [track $ymiddle $middletrack($net)]
-    via1 $x [track $ymiddle $middletrack($net)]
+    vwire metal2 $x $gatey($name) [lindex $ymiddle $middletrack($net)]
+    via1 $x [lindex $ymiddle $middletrack($net)]
     lappend middlespan($net) $x
 }
 
@@ -117,13 +116,13 @@ links {
 # OUTP and OUTN run between VSS shields, and the clock and STOP wires reach as far right as left
 # over the latch, so both outputs and both O1 nodes see the same coupling.
 foreach x {-10 10} {
-    vwire metal2 $x $yvss [track $ymiddle 8]
+    vwire metal2 $x $yvss [lindex $ymiddle 8]
     via1 $x $yvss
-    via1 $x [track $ymiddle 5]
-    via1 $x [track $ymiddle 8]
+    via1 $x [lindex $ymiddle 5]
+    via1 $x [lindex $ymiddle 8]
 }
-hwire metal1 [track $ymiddle 5] -10 10
-hwire metal1 [track $ymiddle 8] -10 10
+hwire metal1 [lindex $ymiddle 5] -10 10
+hwire metal1 [lindex $ymiddle 8] -10 10
 foreach net {CLKB STOPB TAILG CLK STOP} {
     lappend middlespan($net) 8.5
 }
@@ -191,10 +190,10 @@ foreach {yq pattern row} $rows {
 
 # quad links: DN and DP down to the rows, TAIL to the tail drain, VDD to the top tap, gates top to bottom
 foreach {net x y1 y2 stops} [list \
-        DN -8 [track $ybottom 2] $quadtrack(DN1) [list [track $ytop 2] $quadtrack(DN2)] \
-        DP 8 [track $ybottom 2] $quadtrack(DP1) [list [track $ytop 2] $quadtrack(DP2)] \
-        TAIL -10 [track $ytop 3] $quadtrack(TAIL) {} \
-        TAIL 10 [track $ytop 3] $quadtrack(TAIL) {} \
+        DN -8 [lindex $ybottom 2] $quadtrack(DN1) [list [lindex $ytop 2] $quadtrack(DN2)] \
+        DP 8 [lindex $ybottom 2] $quadtrack(DP1) [list [lindex $ytop 2] $quadtrack(DP2)] \
+        TAIL -10 [lindex $ytop 3] $quadtrack(TAIL) {} \
+        TAIL 10 [lindex $ytop 3] $quadtrack(TAIL) {} \
         VDD -11 $yvdd $ytap {} \
         VDD 11 $yvdd $ytap {} \
         INP -6 $yinp2 $yinp1 {} \
@@ -243,7 +242,7 @@ foreach side {-1 1} name {N P} {
     vwire metal4 $xlink $yk 7.7 0.5
     via3 $xlink 7.7
     via2 $xlink 7.7
-    vwire metal2 $xlink 7.7 [track $ybottom 1]
+    vwire metal2 $xlink 7.7 [lindex $ybottom 1]
     set xstrap [expr {$side * 8.5}]
     hwire metal3 $yo $x $xstrap 0.5
     vwire metal3 $xstrap $yo $yvss 0.5
@@ -255,18 +254,18 @@ foreach side {-1 1} name {N P} {
 set ybar [expr {$yk - $kickside / 2.0 - 0.6}]
 r metal3 [expr {-3.5 - $kickside / 2.0 - 0.2}] [expr {$ybar - 0.4}] 9.25 [expr {$yk - $kickside / 2.0}]
 via2 9 $ybar
-vwire metal2 9 $ybar [track $ymiddle $middletrack(STOP)]
-via1 9 [track $ymiddle $middletrack(STOP)]
+vwire metal2 9 $ybar [lindex $ymiddle $middletrack(STOP)]
+via1 9 [lindex $ymiddle $middletrack(STOP)]
 
 # ports
 pin VSS metal1 -19.2 $yvss
 pin VDD metal1 -19.4 $yvdd
-pin CLK metal1 -17 [track $ymiddle $middletrack(CLK)]
-pin STOP metal1 -15 [track $ymiddle $middletrack(STOP)]
+pin CLK metal1 -17 [lindex $ymiddle $middletrack(CLK)]
+pin STOP metal1 -15 [lindex $ymiddle $middletrack(STOP)]
 pin INP metal1 -6 $yinp1
 pin INN metal1 6 $yinn1
-pin OUTP metal2 -6 [track $ymiddle 3]
-pin OUTN metal2 6 [track $ymiddle 3]
+pin OUTP metal2 -6 [lindex $ymiddle 3]
+pin OUTN metal2 6 [lindex $ymiddle 3]
 
 select top cell
 gds write $output

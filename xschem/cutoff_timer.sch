@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cutoff_timer: input-starved delay line, a scaled replica of one preamplifier} 60 -420 0 0 0.4 0.4 {}
+T {cutoff_timer: input-starved delay line, a scaled replica of one preamplifier half} 60 -420 0 0 0.4 0.4 {}
 T {minimum
 inverter} 100 130 0 0 0.25 0.25 {}
 T {lvt, wide: starts the ramp
@@ -15,7 +15,6 @@ square-law current sets the delay,
 so STOP slows at slow like the
 hvt tail and falls with Vcm} 1090 -170 0 0 0.25 0.25 {}
 T {clears the ramp in reset} 760 50 0 0 0.25 0.25 {}
-T {ramp capacitor} 1130 140 0 0 0.25 0.25 {}
 T {N heavy, regular Vt:
 the trip point places STOP
 on the preamplifier peak

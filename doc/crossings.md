@@ -30,9 +30,9 @@ only, so a miss of such a row is recorded but binds nothing.
 | cdac, array a side (pF) | 4 (nominal only) | 3.27 | 3.27 | 4.52 |
 | cdac, top-plate parasitic (fF) | 53 | 47.4 | 49.9 | 45.3 |
 
-Every block works at every crossing: each conversion is within 1 LSB and every comparator, switch and DAC row that
-binds at all corners holds, except the switch stress rows, which miss here by the same amounts as at the corners
-(signoff/pending).
+Every block works at every crossing: each conversion is within 1 LSB, and every row of these benches that binds at
+all corners holds, except the switch stress rows, which miss here by about the same amounts as at the corners
+(signoff/pending). The offset, offset-shift and decision benches, which need mismatch runs, were not run here.
 
 Two figures move outside their limits where the limit does not bind. The energy ratio at Vcm 0.6 V reaches 0.898
 at slow_cold_passives_low, against 0.743 at tt, because low passives shrink the O1 capacitors while the timer,

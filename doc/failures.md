@@ -73,7 +73,7 @@ decision time from `decision --corner slow` with 30 samples.
 | 13 | timer faster, STOP at 1.38 to 1.47 ns at slow and Vcm 0.6 | decision 3.04 to 3.61 ns at slow: a cut before the latch starts leaves it too little preamplifier gain at 1 mV beyond the trip point |
 | 14 | isolation PMOS regular 2/0.15 or lvt 1/0.35 | the held-open variant's energy fell more than the comparator's; ratio 0.752 to 0.769 |
 
-The circuit that landed from this series: hvt tail 8/0.15, O1 MIM 3.5 x 3.5 um, kick MIM 2.4 x 2.4 um from STOP, input pair
+The circuit this series ended with, since resized for energy (below): hvt tail 8/0.15, O1 MIM 3.5 x 3.5 um, kick MIM 2.4 x 2.4 um from STOP, input pair
 body on VDD, latch PMOS 0.6/0.3, and a timer that copies one preamplifier half at about 1/14 (lvt start switch 0.84/0.35,
 starving pair lvt 1.4/0.57, a 1 x 1 um MIM ramp capacitor) ahead of an N-heavy first inverter. Its cut timing is 0.90 to
 0.95 at every corner for Vcm 0.15 V and below, except 0.85 and 0.89 at fast for 0.15 and 0.075 V. At Vcm 0.6 V it is
