@@ -1,0 +1,4 @@
+* measurement
+.control
+echo "probe = 1"
+.endc
