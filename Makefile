@@ -10,13 +10,13 @@ PYTHON_EXE ?= python3
 XSCHEM_CELLS := comparator_core cutoff_timer comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts cosim convert test measure-tests signoff crossings plots clean
+.PHONY: all netlists layouts cosim model convert test measure-tests signoff crossings plots clean
 
 LAYOUT_CELLS := comparator_core cutoff_timer
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists layouts cosim convert
+all: netlists layouts cosim model convert
 
 netlists: $(XSCHEM_NETLISTS) cells/cdac.spice
 
@@ -55,6 +55,15 @@ build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.sv
 	cd build/cosim && ngspice -b $(VLNGGEN) $(CURDIR)/rtl/sar_cosim.sv $(CURDIR)/rtl/sar_logic.sv
 	mv build/cosim/.so $@
 	@test -s $@
+
+# real-number model testbench in Icarus
+MODEL_SOURCES := model/sar_adc_model.sv rtl/sar_logic.sv model/model_tb.sv
+
+model: build/model/model_tb.vvp
+
+build/model/model_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL_SOURCES)
 
 # ten conversions at typical
 CONVERSION_LOG := build/signoff/wimsar.sim.conversion/spec/conversion/tt/run.log
