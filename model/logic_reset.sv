@@ -1,0 +1,124 @@
+// Reset test of sar_logic alone: outputs known after every release, reset state held while RST_N is low
+
+`timescale 1ns / 1fs
+
+module logic_reset;
+
+    localparam real PERIOD_NS = 1000.0 / 120.0;
+    localparam real SETTLE_NS = 0.1;
+    localparam int  LAST_EDGE = 150;
+    localparam int  REPORTED = 10;
+
+    logic       clk;
+    logic       rst_n;
+    logic       dec;
+    logic       dec_driven;
+    logic       sample;
+    logic       boost;
+    logic       cmp_en;
+    logic [6:0] dacp;
+    logic [6:0] dacn;
+    logic [7:0] data;
+    logic       done;
+
+    int unknown_outputs = 0;
+    int reset_errors = 0;
+    int seed = 7;
+
+    sar_logic dut (
+        .CLK    (clk),
+        .RST_N  (rst_n),
+        .DEC    (dec),
+        .SAMPLE (sample),
+        .BOOST  (boost),
+        .CMP_EN (cmp_en),
+        .DACP   (dacp),
+        .DACN   (dacn),
+        .DATA   (data),
+        .DONE   (done)
+    );
+
+    // clock from absolute time, first rising edge at 0
+    initial begin
+        clk = 1'b1;
+        for (int edge_count = 1; edge_count <= LAST_EDGE; edge_count++) begin
+            #(PERIOD_NS * (edge_count - 0.5) - $realtime);
+            clk = 1'b0;
+            #(PERIOD_NS * edge_count - $realtime);
+            clk = 1'b1;
+        end
+        #(SETTLE_NS * 2);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (reset_errors > 0) $fatal(1, "%0d checks of the reset state failed", reset_errors);
+        $finish;
+    end
+
+    // DEC from a fixed seed, changed on falling edges while the comparator would evaluate
+    always @(negedge clk) dec <= dec_driven ? 1'($random(seed)) : 1'bx;
+
+    task automatic wait_until(real edge_number);
+        #(edge_number * PERIOD_NS - $realtime);
+    endtask
+
+    task automatic check_reset_state(input string when);
+        if (sample !== 1'b0 || cmp_en !== 1'b0 || dacp !== 7'd0 || dacn !== 7'd0) begin
+            reset_errors++;
+            if (reset_errors <= REPORTED)
+                $display("FAIL at %0.3f ns, %s: SAMPLE %b CMP_EN %b DACP %b DACN %b", $realtime, when, sample, cmp_en,
+                         dacp, dacn);
+        end
+    endtask
+
+    // Reset sequence. DEC is left at x through each reset and the idle cycles after it.
+    initial begin
+        rst_n = 1'b0;
+        dec_driven = 1'b0;
+
+        // power-up reset, released on a falling edge
+        wait_until(1.5);
+        rst_n = 1'b1;
+        wait_until(8.5);
+        dec_driven = 1'b1;
+
+        // asserted in a decision cycle, between edges, and released on a rising edge
+        wait_until(42.3);
+        rst_n = 1'b0;
+        dec_driven = 1'b0;
+        #(SETTLE_NS);
+        check_reset_state("just after the assertion in a decision cycle");
+        wait_until(48);
+        rst_n = 1'b1;
+        wait_until(54.5);
+        dec_driven = 1'b1;
+
+        // asserted while tracking, released on a falling edge
+        wait_until(85.7);
+        rst_n = 1'b0;
+        dec_driven = 1'b0;
+        #(SETTLE_NS);
+        check_reset_state("just after the assertion while tracking");
+        wait_until(90.5);
+        rst_n = 1'b1;
+        wait_until(96.5);
+        dec_driven = 1'b1;
+    end
+
+    function automatic int unknown_count();
+        return ((^sample) === 1'bx) + ((^boost) === 1'bx) + ((^cmp_en) === 1'bx) + ((^dacp) === 1'bx)
+               + ((^dacn) === 1'bx) + ((^data) === 1'bx) + ((^done) === 1'bx);
+    endfunction
+
+    // every edge, once the registers have settled
+    always @(clk) begin
+        #(SETTLE_NS);
+        if (rst_n === 1'b0) begin
+            check_reset_state("in reset");
+        end else if (unknown_count() > 0) begin
+            if (unknown_outputs < REPORTED)
+                $display("unknown at %0.3f ns: SAMPLE %b BOOST %b CMP_EN %b DACP %b DACN %b DATA %b DONE %b", $realtime,
+                         sample, boost, cmp_en, dacp, dacn, data, done);
+            unknown_outputs += unknown_count();
+        end
+    end
+
+endmodule

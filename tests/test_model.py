@@ -1,0 +1,93 @@
+"""Known answers of the real-number model, its parameter-file reader and the reset test."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+IDEAL = ROOT / "model" / "ideal_parameters.txt"
+SOURCES = ["model/sar_adc_model.sv", "rtl/sar_logic.sv", "model/model_tb.sv"]
+
+
+@pytest.fixture(scope="module")
+def model_tb(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("model") / "model_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(binary), *SOURCES], cwd=ROOT, check=True)
+    return binary
+
+
+def convert(model_tb, tmp_path, parameters, levels):
+    codes = tmp_path / "codes.txt"
+    result = subprocess.run(["vvp", "-n", str(model_tb), f"+parameters={parameters}", f"+codes={codes}",
+                             f"+levels={levels}"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return result, codes
+
+
+def codes_of(model_tb, tmp_path, parameters, levels):
+    result, codes = convert(model_tb, tmp_path, parameters, levels)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [int(line) for line in codes.read_text().split()]
+
+
+def test_ideal_known_levels(model_tb, tmp_path):
+    # ends of the range, either side of zero, both end code centres and the centre of code 154
+    assert codes_of(model_tb, tmp_path, IDEAL, CASES / "known_levels.txt") == [1, 127, 128, 254, 0, 255, 154]
+
+
+def test_offset_moves_transition_up(model_tb, tmp_path):
+    # 2 mV either side of the 139 to 140 transition; a trip point of +5 mV puts both below it,
+    # and a swapped sign would put both above
+    levels = CASES / "offset_levels.txt"
+    assert codes_of(model_tb, tmp_path, IDEAL, levels) == [140, 139]
+    assert codes_of(model_tb, tmp_path, CASES / "offset_5mv.txt", levels) == [139, 139]
+
+
+def test_half_group_gives_known_error(model_tb, tmp_path):
+    # Centres of codes 8, 72, 131, 140 and 200. The lighter P array also takes larger steps from its other
+    # groups, so the errors are +2, -1, -1, +1 and -2. Halving group 2 of side N instead gives 73 and 200.
+    levels = CASES / "group_levels.txt"
+    assert codes_of(model_tb, tmp_path, IDEAL, levels) == [8, 72, 131, 140, 200]
+    assert codes_of(model_tb, tmp_path, CASES / "group_p2_half.txt", levels) == [10, 71, 130, 141, 198]
+
+
+def test_slow_decision_keeps_previous(model_tb, tmp_path):
+    # Code 133 ends with DEC high. The next level is 0.5 mV below zero, where the decision takes 7.5 ns,
+    # so the latch keeps that DEC for the MSB and the code is 128 instead of 127.
+    levels = CASES / "slow_decision_levels.txt"
+    assert codes_of(model_tb, tmp_path, IDEAL, levels) == [133, 127]
+    assert codes_of(model_tb, tmp_path, CASES / "slow_decision.txt", levels) == [133, 128]
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ("no_such_file.txt", "cannot open the parameter file"),
+    ("unknown_keyword.txt", "unknown keyword source_ohms"),
+    ("missing_group.txt", "no group_n 3"),
+])
+def test_bad_parameter_file_fails(model_tb, tmp_path, parameters, message):
+    result, codes = convert(model_tb, tmp_path, CASES / parameters, CASES / "known_levels.txt")
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert not codes.exists() or codes.read_text() == ""
+
+
+def test_missing_levels_file_fails(model_tb, tmp_path):
+    result, _ = convert(model_tb, tmp_path, IDEAL, tmp_path / "no_levels.txt")
+    assert result.returncode != 0
+
+
+def reset_count(tmp_path, logic):
+    result = subprocess.run(["bash", "model/logic_reset.sh", logic], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    counts = re.findall(r"^unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
+    assert len(counts) == 1
+    return int(counts[0])
+
+
+def test_reset_test_counts_unknowns(tmp_path):
+    assert reset_count(tmp_path, "tests/cases/model/sar_logic_unreset.sv") > 0
+    assert reset_count(tmp_path, "rtl/sar_logic.sv") == 0
