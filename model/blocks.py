@@ -147,8 +147,12 @@ def characterise(folder, header, netlist, vdd, vref, seed):
 
 
 def signoff_environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_SEED")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BlockError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
+    environment = {name: os.environ[name] for name in names}
+
+    # A bench without mismatch samples gets no seed, and its noise draws then take seed 1.
+    environment["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED") or "1"
+    return environment
