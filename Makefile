@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 XSCHEM_CELLS := comparator_core cutoff_timer comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts cosim convert test measure-tests signoff crossings plots clean
+.PHONY: all netlists layouts cosim convert test measure-tests signoff crossings plots flow logic-timing clean
 
 LAYOUT_CELLS := comparator_core cutoff_timer
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -86,11 +86,25 @@ crossings: netlists layouts cosim
 	@grep -h '^row' $(CROSSINGS:%=build/crossings/%.log)
 
 # datasheet pictures: the O1 difference at slow from its own cutoff run, and the layouts
-plots: netlists layouts cosim
+SAR_LOGIC_GDS := build/flow/results/sky130hd/sar_logic/base/6_final.gds
+
+$(SAR_LOGIC_GDS): flow/config.mk flow/constraint.sdc rtl/sar_logic.sv
+	flow/run.sh
+
+plots: netlists layouts cosim $(SAR_LOGIC_GDS)
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) doc/render_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
+	$(PYTHON_EXE) doc/render_layout.py $(SAR_LOGIC_GDS) doc/sar_logic_layout.png
 	signoff sim $(CONFIG) cutoff --corner slow --out build/plots/cutoff
 	$(PYTHON) doc/plot_cutoff.py build/plots/cutoff slow \
 	  "signoff sim $(CONFIG) cutoff --corner slow, extracted comparator_core and cutoff_timer" doc/o1_difference.png
+
+# sar_logic through OpenROAD, outside all
+flow:
+	flow/run.sh
+
+# routed clock-to-output for d_cosim, committed with its generator
+logic-timing:
+	flow/run.sh --update-timing
 
 clean:
 	rm -rf build

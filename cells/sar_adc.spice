@@ -1,5 +1,7 @@
 * wimsar top level: analog blocks, kit interface cells and the SAR logic in d_cosim
 
+.include $ROOT/cells/logic_timing.spice
+
 .subckt sar_adc VINP VINN CLK RST_N DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 DONE VDD VSS VREF
 
 * sampling switches
@@ -26,8 +28,9 @@ xclockgate clock cmp_en VSS VSS VDD VDD clkc sky130_fd_sc_hd__and2b_1
 
 * SAR logic
 * The bridge levels follow the corner's vdd parameter, which every bench defines. d_cosim delays its
-* outputs by 1 ns unless told otherwise, so its delay is set here with the bridges'. $ROOT is expanded
-* where a deck includes this file, which lets every run folder find the library.
+* outputs by logic_delay, the routed logic's slowest clock to output at the slow corner, which we keep
+* at every corner.
+* $ROOT is expanded where a deck includes this file, which lets every run folder find the library.
 ainputs [clock reset_n decision] [clock_d reset_n_d decision_d] to_logic
 alogic [clock_d reset_n_d decision_d]
 + [sample_d boost_d cmp_en_d
@@ -44,7 +47,7 @@ aoutputs [sample_d boost_d cmp_en_d
 +  data7_l data6_l data5_l data4_l data3_l data2_l data1_l data0_l done_l] to_analog
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model sar_control d_cosim(simulation="$ROOT/build/cosim/sar_cosim.so" delay=100p)
+.model sar_control d_cosim(simulation="$ROOT/build/cosim/sar_cosim.so" delay={logic_delay})
 
 * switch and driver inputs
 * Each unit driver adds about 3.5 fF of gate, so the group of 64 takes a buf_8 and the smaller groups scale down.
