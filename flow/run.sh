@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # sar_logic through the stock OpenROAD flow, then its route and timing figures
-# usage: flow/run.sh [--update-timing]
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
 work=$root/build/flow
 update=()
 case "${1:-}" in
@@ -49,4 +49,4 @@ done
 
 python3 "$root/flow/flow_reports.py" --route-log "$work/logs/sky130hd/sar_logic/base/5_2_route.log" \
   --slow "$work/timing_slow.rpt" --fast "$work/timing_fast.rpt" \
-  --timing "$root/cells/logic_timing.spice" "${update[@]}"
+  --timing cells/logic_timing.spice "${update[@]}"
