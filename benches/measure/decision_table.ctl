@@ -13,9 +13,12 @@ if $searched
   alterparam timed = 1
   set failures = 0
   set overdrive_list = ( )
+  set late = ( )
   set rise_list = ( )
   set fall_list = ( )
 
+* A decision still open when the comparator resets enters the table as one clock period, which the
+* model reads as a miss. The largest overdrive must decide in both directions.
   foreach overdrive 0.0001 0.0003 0.001 0.003 0.01 0.03 0.1
 * rising decision after a low one
     let va = $trip*1e-3 - 0.05
@@ -28,9 +31,15 @@ if $searched
     let tdec = -1
     meas tran tedge when v(clkc)=$&half rise=2
     meas tran tdec when v(dec)=$&half rise=1 from=$&tedge
-    let failures = $failures + (tedge lt 0) + (tdec lt tedge)
+    let failures = $failures + (tedge lt 0)
     set failures = "$&failures"
     let decision_ns = (tdec - tedge)*1e9
+    if tdec lt tedge
+      let decision_ns = tclk*1e9
+      let failures = $failures + ($overdrive gt 0.05)
+      set failures = "$&failures"
+      set late = ( $late rise:$overdrive )
+    end
     set rise_list = ( $rise_list $&decision_ns )
 
 * falling decision after a high one
@@ -44,12 +53,22 @@ if $searched
     let tdec = -1
     meas tran tedge when v(clkc)=$&half rise=2
     meas tran tdec when v(dec)=$&half fall=1 from=$&tedge
-    let failures = $failures + (tedge lt 0) + (tdec lt tedge)
+    let failures = $failures + (tedge lt 0)
     set failures = "$&failures"
     let decision_ns = (tdec - tedge)*1e9
+    if tdec lt tedge
+      let decision_ns = tclk*1e9
+      let failures = $failures + ($overdrive gt 0.05)
+      set failures = "$&failures"
+      set late = ( $late fall:$overdrive )
+    end
     set fall_list = ( $fall_list $&decision_ns )
     let overdrive_mv = 1000*$overdrive
     set overdrive_list = ( $overdrive_list $&overdrive_mv )
+  end
+
+  foreach miss $late
+    echo "no decision within the evaluation phase ($miss V), entered as one clock period"
   end
 
   if $failures gt 0

@@ -4,7 +4,7 @@ decision_table case: latch strobed at the first clock edge only
 * expect_absent table_rise_ns
 * expect_absent table_fall_ns
 * expect_absent table_overdrive_mv
-* expect_said 14 decision measurements failed, so no table is printed
+* expect_said 2 decision measurements failed, so no table is printed
 
 * parameters
 .param vdd=1.8 vcm=0.6
