@@ -18,6 +18,8 @@ ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 
 COMMON_MODES = (0.6, 0.15, 0.075, 0.005)
 NOISE_COMMON_MODES = (0.6, 0.15)
+# At slow a rising decision near ground is slower than at 0.6 V, so both ends of the range are run.
+DECISION_COMMON_MODES = (0.6, 0.005)
 
 
 class BlockError(RuntimeError):
@@ -102,7 +104,6 @@ def resistance_table(log):
 
 def parameters(printed, table, vdd, vref, seed):
     """The parameter file's text from the blocks' figures."""
-    offsets = take(printed["offset_shift"], "offset_mv", len(COMMON_MODES), "offset_shift")
     lines = [f"vdd {vdd}", f"vref {vref}", "source_ohm 100"]
 
     parasitic = take(printed["cdac"], "parasitic_ff", 1, "cdac")[0]
@@ -112,18 +113,24 @@ def parameters(printed, table, vdd, vref, seed):
         groups = take(printed["units"], f"group_{side}_ff", 7, "units")
         lines += [f"group_{side} {6 - index} {value * 1e-15:.6e}" for index, value in enumerate(groups)]
 
-    lines += [f"offset {vcm} {value * 1e-3:.6e}" for vcm, value in zip(COMMON_MODES, offsets)]
+    for history in ("high", "low"):
+        offsets = take(printed["offset_history"], f"after_{history}_mv", len(COMMON_MODES), "offset_history")
+        lines += [f"offset_after_{history} {vcm} {value * 1e-3:.6e}" for vcm, value in zip(COMMON_MODES, offsets)]
 
     for vcm in NOISE_COMMON_MODES:
         noise = take(printed[f"noise_{vcm}"], "noise_mv_rms", 1, f"noise at {vcm} V")[0]
         lines.append(f"noise {vcm} {noise * 1e-3:.6e}")
 
-    # the slower direction at each overdrive
-    overdrives = take(printed["decision_table"], "table_overdrive_mv", 7, "decision_table")
-    rises = take(printed["decision_table"], "table_rise_ns", 7, "decision_table")
-    falls = take(printed["decision_table"], "table_fall_ns", 7, "decision_table")
-    for overdrive, rise, fall in zip(overdrives, rises, falls):
-        lines.append(f"decision {overdrive * 1e-3:.6e} {max(rise, fall) * 1e-9:.6e}")
+    # the slowest direction and common mode at each overdrive
+    decisions = [printed[f"decision_table_{vcm}"] for vcm in DECISION_COMMON_MODES]
+    overdrives = take(decisions[0], "table_overdrive_mv", 7, "decision_table")
+    times = [0.0] * len(overdrives)
+    for decision in decisions:
+        if take(decision, "table_overdrive_mv", 7, "decision_table") != overdrives:
+            raise BlockError("decision_table: the common modes ran different overdrives")
+        for name in ("table_rise_ns", "table_fall_ns"):
+            times = [max(old, new) for old, new in zip(times, take(decision, name, 7, "decision_table"))]
+    lines += [f"decision {overdrive * 1e-3:.6e} {time * 1e-9:.6e}" for overdrive, time in zip(overdrives, times)]
 
     lines += [f"ron {vin} {resistance:.6g}" for vin, resistance in table]
     lines.append(f"seed {seed}")
@@ -134,12 +141,13 @@ def characterise(folder, header, netlist, vdd, vref, seed):
     """Runs every block the model needs and returns the parameter file's text."""
     benches = ROOT / "benches"
     printed = {}
-    printed["offset_shift"] = figures(run("offset_shift", benches / "offset_shift.sp", folder, header, netlist))
+    printed["offset_history"] = figures(run("offset_history", benches / "offset_history.sp", folder, header, netlist))
     for vcm in NOISE_COMMON_MODES:
         log = run(f"noise_{vcm}", benches / "noise.sp", folder, header, netlist, {"vcm": vcm})
         printed[f"noise_{vcm}"] = figures(log)
-    log = run("decision_table", benches / "decision_table.sp", folder, header, netlist, {"vcm": 0.6})
-    printed["decision_table"] = figures(log)
+    for vcm in DECISION_COMMON_MODES:
+        log = run(f"decision_table_{vcm}", benches / "decision_table.sp", folder, header, netlist, {"vcm": vcm})
+        printed[f"decision_table_{vcm}"] = figures(log)
     printed["units"] = figures(run("units", benches / "units.sp", folder, header, netlist))
     printed["cdac"] = figures(run("cdac", benches / "cdac.sp", folder, header, netlist))
     table = resistance_table(run("switch", benches / "switch.sp", folder, header, netlist))

@@ -1,7 +1,8 @@
 // Timed real-number model of the converter around the unchanged sar_logic.
 // While SAMPLE is high each top plate tracks its input through the switch and source resistance in 50 ps steps,
 // and SAMPLE's fall holds it. Grounding bottom-plate groups then shares charge on each array, and at every rise of
-// the comparator clock (CMP_EN and not CLK) a comparator with offset, noise and a decision time sets DEC.
+// the comparator clock (CMP_EN and not CLK) a comparator sets DEC with an offset that follows its previous
+// decision, noise and a decision time.
 // The testbench calls read_parameters(path) at time 0, before the first SAMPLE rise.
 //
 // DAC steps settle instantly here, because the transistor bench leaves at most 0.03 LSB 3 ns after the MSB step.
@@ -24,10 +25,12 @@ module sar_adc_model (
     localparam int P = 0;
     localparam int N = 1;
 
-    localparam int OFFSET   = 0;
-    localparam int NOISE    = 1;
-    localparam int DECISION = 2;
-    localparam int RON      = 3;
+    localparam int OFFSET_AFTER_HIGH = 0;
+    localparam int OFFSET_AFTER_LOW  = 1;
+    localparam int NOISE             = 2;
+    localparam int DECISION          = 3;
+    localparam int RON               = 4;
+    localparam int CURVES            = 5;
 
     // parameters of the corner
     real    vdd;
@@ -39,9 +42,9 @@ module sar_adc_model (
     integer seed;
     bit     loaded = 0;
 
-    real table_x[4][MAX_POINTS];
-    real table_y[4][MAX_POINTS];
-    int  table_size[4];
+    real table_x[CURVES][MAX_POINTS];
+    real table_y[CURVES][MAX_POINTS];
+    int  table_size[CURVES];
 
     // analog state
     real track_p = 0.6;
@@ -86,7 +89,8 @@ module sar_adc_model (
     // parameter file
     // Icarus compares strings in a case statement wrongly, so keywords go through if chains.
     function automatic int curve_of(string word);
-        if (word == "offset") return OFFSET;
+        if (word == "offset_after_high") return OFFSET_AFTER_HIGH;
+        if (word == "offset_after_low") return OFFSET_AFTER_LOW;
         if (word == "noise") return NOISE;
         if (word == "decision") return DECISION;
         if (word == "ron") return RON;
@@ -95,10 +99,11 @@ module sar_adc_model (
 
     function automatic string curve_name(int curve);
         case (curve)
-            OFFSET:   return "offset";
-            NOISE:    return "noise";
-            DECISION: return "decision";
-            default:  return "ron";
+            OFFSET_AFTER_HIGH: return "offset_after_high";
+            OFFSET_AFTER_LOW:  return "offset_after_low";
+            NOISE:             return "noise";
+            DECISION:          return "decision";
+            default:           return "ron";
         endcase
     endfunction
 
@@ -134,7 +139,7 @@ module sar_adc_model (
             seen_parasitic[side] = 0;
             for (group = 0; group < 7; group++) seen_group[side][group] = 0;
         end
-        for (curve = 0; curve < 4; curve++) table_size[curve] = 0;
+        for (curve = 0; curve < CURVES; curve++) table_size[curve] = 0;
 
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cannot open the parameter file %s", path);
@@ -191,7 +196,7 @@ module sar_adc_model (
             for (group = 0; group < 7; group++)
                 if (!seen_group[side][group]) $fatal(1, "%s: no group_%s %0d", path, side == P ? "p" : "n", group);
         end
-        for (curve = 0; curve < 4; curve++) begin
+        for (curve = 0; curve < CURVES; curve++) begin
             if (table_size[curve] < 2) $fatal(1, "%s: fewer than two %s points", path, curve_name(curve));
             sort_table(path, curve);
         end
@@ -310,7 +315,8 @@ module sar_adc_model (
         real low_phase_ns;
         if (!loaded) $fatal(1, "comparator clocked before read_parameters");
         vcm = (top_p + top_n) / 2.0;
-        overdrive = (top_p - top_n) - lookup(OFFSET, vcm, 0)
+        // the latch still holds the previous decision, which sets the comparator's history
+        overdrive = (top_p - top_n) - lookup(DEC ? OFFSET_AFTER_HIGH : OFFSET_AFTER_LOW, vcm, 0)
                     + lookup(NOISE, vcm, 0) * $dist_normal(seed, 0, 1000000) * 1e-6;
         if (overdrive == 0.0) decision_ns = 1e9;
         else decision_ns = lookup(DECISION, $ln(overdrive < 0.0 ? -overdrive : overdrive), 1) * 1e9;

@@ -39,17 +39,20 @@ def test_open_subckt_of_a_cell_fails(tmp_path):
         blocks.deck(bench, "h", "n", root=tmp_path)
 
 
-def printed_blocks(offsets=(1.0, -2.0, -3.0, -4.0)):
+def printed_blocks():
     return {
-        "offset_shift": {"offset_mv": list(offsets)},
+        "offset_history": {"after_high_mv": [1.0, -2.0, -3.0, -4.0], "after_low_mv": [1.5, -1.5, -2.5, -3.5]},
         "cdac": {"parasitic_ff": [47.0]},
         "units": {"group_p_ff": [64.0 * 30, 32.0 * 30, 16.0 * 30, 8.0 * 30, 4.0 * 30, 2.0 * 30, 30.0],
                   "group_n_ff": [64.0 * 31, 32.0 * 31, 16.0 * 31, 8.0 * 31, 4.0 * 31, 2.0 * 31, 31.0]},
         "noise_0.6": {"noise_mv_rms": [0.4]},
         "noise_0.15": {"noise_mv_rms": [0.6]},
-        "decision_table": {"table_overdrive_mv": [0.1, 0.3, 1, 3, 10, 30, 100],
-                           "table_rise_ns": [2.0, 1.8, 1.5, 1.3, 1.2, 1.1, 1.0],
-                           "table_fall_ns": [1.9, 1.9, 1.4, 1.4, 1.1, 1.2, 0.9]},
+        "decision_table_0.6": {"table_overdrive_mv": [0.1, 0.3, 1, 3, 10, 30, 100],
+                               "table_rise_ns": [2.0, 1.8, 1.5, 1.3, 1.2, 1.1, 1.0],
+                               "table_fall_ns": [1.9, 1.9, 1.4, 1.4, 1.1, 1.2, 0.9]},
+        "decision_table_0.005": {"table_overdrive_mv": [0.1, 0.3, 1, 3, 10, 30, 100],
+                                 "table_rise_ns": [8.3, 1.7, 1.4, 1.3, 1.2, 1.1, 1.0],
+                                 "table_fall_ns": [1.8, 1.7, 1.6, 1.3, 1.1, 1.1, 0.9]},
     }
 
 
@@ -61,17 +64,18 @@ def parse(text):
     return items
 
 
-def test_parameters_carry_units_sides_and_the_slower_direction():
+def test_parameters_carry_units_sides_history_and_the_slowest_decision():
     items = parse(blocks.parameters(printed_blocks(), [(0.0, 80.0), (1.2, 90.0)], 1.8, 1.2, 7))
     assert items["vdd"] == [[1.8]] and items["vref"] == [[1.2]] and items["seed"] == [[7]]
     assert items["parasitic_p"][0][0] == pytest.approx(47e-15)
     assert items["group_p"][0] == [6, pytest.approx(1920e-15)]
     assert items["group_n"][6] == [0, pytest.approx(31e-15)]
-    assert [row[1] for row in items["offset"]] == pytest.approx([1e-3, -2e-3, -3e-3, -4e-3])
-    assert [row[0] for row in items["offset"]] == [0.6, 0.15, 0.075, 0.005]
+    assert [row[1] for row in items["offset_after_high"]] == pytest.approx([1e-3, -2e-3, -3e-3, -4e-3])
+    assert [row[1] for row in items["offset_after_low"]] == pytest.approx([1.5e-3, -1.5e-3, -2.5e-3, -3.5e-3])
+    assert [row[0] for row in items["offset_after_low"]] == [0.6, 0.15, 0.075, 0.005]
     assert items["noise"] == [[0.6, pytest.approx(0.4e-3)], [0.15, pytest.approx(0.6e-3)]]
     assert [row[1] for row in items["decision"]] == pytest.approx(
-        [2.0e-9, 1.9e-9, 1.5e-9, 1.4e-9, 1.2e-9, 1.2e-9, 1.0e-9])
+        [8.3e-9, 1.9e-9, 1.6e-9, 1.4e-9, 1.2e-9, 1.2e-9, 1.0e-9])
     assert items["decision"][2][0] == pytest.approx(1e-3)
     assert items["ron"] == [[0.0, 80.0], [1.2, 90.0]]
 
@@ -90,3 +94,10 @@ def test_resistance_table_is_sorted_and_garbled_readings_fail():
         blocks.resistance_table("ron at 0.6 V: 85 ohm\n")
     with pytest.raises(blocks.BlockError):
         blocks.resistance_table("ron at 0.6 V: 85 ohm\nron at 0.7 V: -3 ohm\n")
+
+
+def test_decision_tables_of_different_overdrives_fail():
+    printed = printed_blocks()
+    printed["decision_table_0.005"]["table_overdrive_mv"][2] = 2
+    with pytest.raises(blocks.BlockError):
+        blocks.parameters(printed, [(0.0, 80.0), (1.2, 90.0)], 1.8, 1.2, 1)

@@ -46,6 +46,15 @@ def test_offset_moves_transition_up(model_tb, tmp_path):
     assert codes_of(model_tb, tmp_path, CASES / "offset_5mv.txt", levels) == [139, 139]
 
 
+def test_offset_follows_the_previous_decision(model_tb, tmp_path):
+    # The first decision after reset follows a low DEC. At +1 mV, a +5 mV trip point after a low decision
+    # calls N higher, and every later decision then follows a high one, so the code is 127. With the two
+    # tables swapped the sign decision calls P higher and the code is 128.
+    levels = CASES / "history_levels.txt"
+    assert codes_of(model_tb, tmp_path, CASES / "offset_history.txt", levels) == [127]
+    assert codes_of(model_tb, tmp_path, CASES / "offset_history_swapped.txt", levels) == [128]
+
+
 def test_half_group_gives_known_error(model_tb, tmp_path):
     # Centres of codes 8, 72, 131, 140 and 200. The lighter P array also takes larger steps from its other
     # groups, so the errors are +2, -1, -1, +1 and -2. Halving group 2 of side N instead gives 73 and 200.
