@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 XSCHEM_CELLS := comparator_core cutoff_timer comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts cosim convert test measure-tests signoff crossings plots clean
+.PHONY: all netlists layouts cosim convert test measure-tests signoff crossings tone plots clean
 
 LAYOUT_CELLS := comparator_core cutoff_timer
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -84,6 +84,27 @@ crossings: netlists layouts cosim
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
 	done; wait
 	@grep -h '^row' $(CROSSINGS:%=build/crossings/%.log)
+
+# 64 conversions of a -1 dBFS tone at bin 31, outside CI
+# Each corner runs as eight decks of eight conversions, three at a time, because one deck of 64 takes
+# too long. TONE_MODEL_CODES names the model's codes file for the same tone, when there is one.
+TONE_CORNERS := tt slow
+TONE_CHUNKS := 0 1 2 3 4 5 6 7
+TONE_JOBS ?= 3
+TONE_MODEL_CODES ?=
+
+tone: netlists layouts cosim
+	@mkdir -p $(TONE_CORNERS:%=build/tone/%)
+	@for corner in $(TONE_CORNERS); do for chunk in $(TONE_CHUNKS); do echo $$corner $$chunk; done; done | \
+	  xargs -P $(TONE_JOBS) -n 2 sh -c 'signoff sim tone/tone.toml tone --corner $$0 --at chunk=$$1 \
+	    --out build/tone/$$0/chunk_$$1 > build/tone/$$0/chunk_$$1.log 2>&1 || { echo "$$0 chunk $$1 failed"; exit 1; }'
+	@for corner in $(TONE_CORNERS); do \
+	  $(PYTHON) tone/collect.py build/tone/$$corner || exit 1; \
+	  figure=$$($(PYTHON) tone/sndr.py build/tone/$$corner/codes.txt) || exit 1; \
+	  echo "$$corner, transistors: $$figure"; \
+	done
+	@if [ -n "$(TONE_MODEL_CODES)" ]; then \
+	  figure=$$($(PYTHON) tone/sndr.py $(TONE_MODEL_CODES)) || exit 1; echo "model: $$figure"; fi
 
 # datasheet pictures: the O1 difference at slow from its own cutoff run, and the layouts
 plots: netlists layouts cosim

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""SNDR of a coherent tone record from its codes file."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RECORD = 64
+SIGNAL_BIN = 31
+
+
+def read_codes(path):
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"missing {path}")
+    codes = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 2 or not words[0].isdigit() or not 0 <= int(words[0]) <= 255:
+            raise ValueError(f"{path}:{number}: not a code and an input: {line}")
+        float(words[1])
+        codes.append(int(words[0]))
+    if len(codes) != RECORD:
+        raise ValueError(f"{path} holds {len(codes)} codes, not {RECORD}")
+    return np.array(codes, dtype=float)
+
+
+def sndr_db(codes, signal_bin=SIGNAL_BIN):
+    codes = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.fft(codes)) ** 2
+    count = len(codes)
+    # a real record puts the tone in its bin and in the mirror bin
+    signal_bins = {signal_bin, count - signal_bin}
+    signal = sum(power[index] for index in signal_bins)
+    rest = sum(power[index] for index in range(1, count) if index not in signal_bins)
+    if signal == 0 or rest == 0:
+        raise ValueError("a flat record has no SNDR")
+    return 10 * np.log10(signal / rest)
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: sndr.py CODES.txt")
+    try:
+        codes = read_codes(argv[1])
+    except ValueError as error:
+        sys.exit(str(error))
+    print(f"sndr_db = {sndr_db(codes):.2f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
