@@ -96,7 +96,7 @@ TONE_MODEL_CODES ?=
 tone: netlists layouts cosim
 	@mkdir -p $(TONE_CORNERS:%=build/tone/%)
 	@for corner in $(TONE_CORNERS); do for chunk in $(TONE_CHUNKS); do echo $$corner $$chunk; done; done | \
-	  xargs -P $(TONE_JOBS) -n 2 sh -c 'signoff sim tone/tone.toml tone --corner $$0 --at chunk=$$1 \
+	  xargs -P $(TONE_JOBS) -n 2 sh -c 'signoff sim tone/tone.toml tone --corner $$0 --at chunk=$$1 -j 1 \
 	    --out build/tone/$$0/chunk_$$1 > build/tone/$$0/chunk_$$1.log 2>&1 || { echo "$$0 chunk $$1 failed"; exit 1; }'
 	@for corner in $(TONE_CORNERS); do \
 	  $(PYTHON) tone/collect.py build/tone/$$corner || exit 1; \
@@ -106,12 +106,35 @@ tone: netlists layouts cosim
 	@if [ -n "$(TONE_MODEL_CODES)" ]; then \
 	  figure=$$($(PYTHON) tone/sndr.py $(TONE_MODEL_CODES)) || exit 1; echo "model: $$figure"; fi
 
-# datasheet pictures: the O1 difference at slow from its own cutoff run, and the layouts
+# datasheet pictures, each from its own run
+# signoff runs mismatch samples on every core unless told, so the comparator runs take two.
+# The decision run may exit 1, because a DEC edge falls outside the bench's window at low common mode.
+# Its plot script marks such an edge and refuses any other missing figure.
+PLOTS := build/plots
+EXTRACTED := extracted comparator_core and cutoff_timer
+PLOT_COMMON_MODES := vcm=0.6,0.3,0.15,0.075,0.005
+
 plots: netlists layouts cosim
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) doc/render_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
-	signoff sim $(CONFIG) cutoff --corner slow --out build/plots/cutoff
-	$(PYTHON) doc/plot_cutoff.py build/plots/cutoff slow \
-	  "signoff sim $(CONFIG) cutoff --corner slow, extracted comparator_core and cutoff_timer" doc/o1_difference.png
+	signoff sim $(CONFIG) cutoff --corner slow -j 2 --out $(PLOTS)/cutoff
+	$(PYTHON) doc/plot_cutoff.py $(PLOTS)/cutoff slow \
+	  "signoff sim $(CONFIG) cutoff --corner slow, $(EXTRACTED)" doc/o1_difference.png
+	$(PYTHON) doc/plot_codes.py build/tone/tt/codes.txt \
+	  "make tone, tt: 64 conversions in 8 chunks of signoff sim tone/tone.toml tone --corner tt --at chunk=K, transistors with $(EXTRACTED)" \
+	  doc/codes_vs_input.png
+	for corner in tt slow; do \
+	  signoff sim $(CONFIG) offset_shift --corner $$corner --samples 10 -j 2 --out $(PLOTS)/offset_shift_$$corner || exit 1; done
+	$(PYTHON) doc/plot_offset.py \
+	  "signoff sim $(CONFIG) offset_shift --corner tt and slow --samples 10, $(EXTRACTED)" \
+	  doc/offset_vs_common_mode.png $(PLOTS)/offset_shift_tt $(PLOTS)/offset_shift_slow
+	-signoff sim $(CONFIG) decision --corner slow --samples 0 --at $(PLOT_COMMON_MODES) -j 2 --out $(PLOTS)/decision
+	$(PYTHON) doc/plot_decision.py $(PLOTS)/decision \
+	  "signoff sim $(CONFIG) decision --corner slow --samples 0 --at $(PLOT_COMMON_MODES), nominal, $(EXTRACTED)" \
+	  doc/decision_vs_common_mode.png
+	signoff sim $(CONFIG) energy --corner tt --at $(PLOT_COMMON_MODES) -j 2 --out $(PLOTS)/energy
+	$(PYTHON) doc/plot_energy.py $(PLOTS)/energy \
+	  "signoff sim $(CONFIG) energy --corner tt --at $(PLOT_COMMON_MODES), $(EXTRACTED)" \
+	  doc/energy_vs_common_mode.png
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ wimsar eight conversions of a -1 dBFS tone at bin 31 of 64, one chunk of a 64-co
 .param chunk=0
 * tone at bin 31 of 64 at 10 MS/s
 .param ftone={31/(64*12*tclk)}
-* differential peak, 1 dB below the 2.4 V full scale
+* differential peak, 1 dB below full scale (VREF)
 .param vpeak={vref*pow(10, -1/20)}
 * Chunk k starts 96 k clock periods into the record, so conversion j of chunk k sees the input of
 * conversion 8 k + j. The sine's phase stands in for that time shift.

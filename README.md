@@ -60,9 +60,19 @@ bench. The drawn cells' own configurations add a decision time of the core alone
 3 ns; 2.03 ns at slow), the timer's delay (at most 3 ns) and its fall with the common mode (delay at Vcm 0.005 over
 that at 0.6, at most 0.95), DRC, LVS and a planted layout fault.
 
+Outside the table, `make tone` converts 64 samples of a -1 dBFS tone at 4.84 MHz (bin 31 of 64) on the whole
+converter as transistors. The 64 codes give an SNDR of 48.9 dB at tt and 49.0 dB at slow, against 48.9 and 49.5 dB
+for an ideal 8-bit quantiser fed the same 64 inputs. With only 64 codes the ideal figure moves by about 2 dB with
+the sampling phase, so we compare against it and not against 6.02 N + 1.76 dB. The decision time grows at low common mode. At slow the
+nominal comparator takes 3.63 ns for a rising decision 1 mV beyond its offset at Vcm 0.3 V, and none arrives within
+the bench's 4 ns window at 0.15 V and below, while the falling decisions stay near 2.5 ns. The decision row is
+specified at Vcm 0.6 V only. The curves are in doc/, each titled with the run that made it.
+
 Run times at one corner on one core (`signoff sim` under `time`, CPU time): conversion 3.3 minutes, track 5.3
 minutes, power 2.4 minutes, switch 1.9 minutes, cdac 69 s, dac_settle 34 s, offset about 3 s and offset_shift about
-11 s a sample, decision about 4 s a sample, cutoff 6 s, energy 5 s, noise 2 s, core 4 s and timer 2 s. The whole of
+11 s a sample, decision about 4 s a sample, cutoff 6 s, energy 5 s, noise 2 s, core 4 s and timer 2 s. A tone
+chunk of eight conversions takes 3.3 to 4 minutes at tt and 3.4 to 5.5 minutes at slow, and `make tone` takes
+25 minutes with three chunks at a time. The whole of
 `.ci/run` on a clean clone took 12 minutes on 8 cores (`make test` 722 s), and its figures equal those in the table.
 
 ## Blocks
@@ -95,7 +105,8 @@ sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only 
 | `make` | builds the xschem netlists, the array, the layouts and the Verilator library, then runs the ten conversions at tt and prints each code beside its ideal code |
 | `make test` | the measurement tests (`pytest tests`) and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (crossings/crossings.toml), outside CI; results in doc/crossings.md |
-| `make plots` | the layout pictures and the O1 difference plot in doc/, each from its own run |
+| `make tone` | 64 transistor conversions of a -1 dBFS tone at tt and slow as eight decks of eight conversions (tone/tone.toml), outside CI; writes build/tone/CORNER/codes.txt and prints its SNDR |
+| `make plots` | the layout pictures and the measured curves in doc/, each from its own run; the codes plot reads the tt record of `make tone` |
 | `signoff sim signoff/wimsar.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 CI runs `.ci/run`, which installs what it needs and runs `make test`.
