@@ -108,3 +108,10 @@ def test_collect_lost_conversion(tmp_path):
     make_runs(tmp_path, text=text)
     with pytest.raises(SystemExit, match="conversions"):
         collect.main(["collect.py", str(tmp_path)])
+
+
+def test_codes_file_without_inputs(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("".join(f"{code}\n" for code in range(64)))
+    with pytest.raises(ValueError):
+        sndr.read_codes(path)

@@ -19,10 +19,13 @@ def read_codes(path):
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
-        if len(words) != 2 or not words[0].isdigit() or not 0 <= int(words[0]) <= 255:
-            raise ValueError(f"{path}:{number}: not a code and an input: {line}")
-        float(words[1])
-        codes.append(int(words[0]))
+        try:
+            code, _ = int(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: not a code and an input: {line}") from None
+        if len(words) != 2 or not 0 <= code <= 255:
+            raise ValueError(f"{path}:{number}: not a code from 0 to 255 and an input: {line}")
+        codes.append(code)
     if len(codes) != RECORD:
         raise ValueError(f"{path} holds {len(codes)} codes, not {RECORD}")
     return np.array(codes, dtype=float)
