@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 XSCHEM_CELLS := comparator_core cutoff_timer comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layouts cosim model convert test measure-tests signoff crossings plots flow logic-timing clean
+.PHONY: all netlists layouts cosim model convert test measure-tests signoff crossings tone plots flow logic-timing clean
 
 LAYOUT_CELLS := comparator_core cutoff_timer
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -94,7 +94,37 @@ crossings: netlists layouts cosim
 	done; wait
 	@grep -h '^row' $(CROSSINGS:%=build/crossings/%.log)
 
-# datasheet pictures: the O1 difference at slow from its own cutoff run, and the layouts
+# 64 conversions of a -1 dBFS tone at bin 31, outside CI
+# Each corner runs as eight decks of eight conversions, three at a time, because one deck of 64 takes
+# too long. The model then converts the same tone with parameters from block runs at the corner.
+TONE_CORNERS := tt slow
+TONE_CHUNKS := 0 1 2 3 4 5 6 7
+TONE_JOBS ?= 3
+
+tone: netlists layouts cosim
+	@mkdir -p $(TONE_CORNERS:%=build/tone/%)
+	@for corner in $(TONE_CORNERS); do for chunk in $(TONE_CHUNKS); do echo $$corner $$chunk; done; done | \
+	  xargs -P $(TONE_JOBS) -n 2 sh -c 'signoff sim tone/tone.toml tone --corner $$0 --at chunk=$$1 -j 1 \
+	    --out build/tone/$$0/chunk_$$1 > build/tone/$$0/chunk_$$1.log 2>&1 || { echo "$$0 chunk $$1 failed"; exit 1; }'
+	@for corner in $(TONE_CORNERS); do \
+	  $(PYTHON) tone/collect.py build/tone/$$corner || exit 1; \
+	  figure=$$($(PYTHON) tone/sndr.py build/tone/$$corner/codes.txt) || exit 1; \
+	  echo "$$corner, transistors: $$figure"; \
+	done
+	@for corner in $(TONE_CORNERS); do \
+	  signoff sim tone/tone.toml model_tone --corner $$corner --samples 0 -j 1 --out build/tone/$$corner/model \
+	    > build/tone/$$corner/model.log 2>&1 || { echo "$$corner model failed"; exit 1; }; \
+	  echo "$$corner, model: $$(grep -o 'tone_sndr_db=[-0-9.]*' build/tone/$$corner/model.log)"; \
+	done
+
+# datasheet pictures, each from its own run
+# signoff runs mismatch samples on every core unless told, so the comparator runs take two.
+# The decision run may exit 1, because a DEC edge falls outside the bench's window at low common mode.
+# Its plot script marks such an edge and refuses any other missing figure.
+PLOTS := build/plots
+EXTRACTED := extracted comparator_core and cutoff_timer
+PLOT_COMMON_MODES := vcm=0.6,0.3,0.15,0.075,0.005
+
 SAR_LOGIC_GDS := build/flow/results/sky130hd/sar_logic/base/6_final.gds
 
 $(SAR_LOGIC_GDS): flow/config.mk flow/constraint.sdc rtl/sar_logic.sv
@@ -103,9 +133,25 @@ $(SAR_LOGIC_GDS): flow/config.mk flow/constraint.sdc rtl/sar_logic.sv
 plots: netlists layouts cosim $(SAR_LOGIC_GDS)
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) doc/render_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
 	$(PYTHON_EXE) doc/render_layout.py $(SAR_LOGIC_GDS) doc/sar_logic_layout.png
-	signoff sim $(CONFIG) cutoff --corner slow --out build/plots/cutoff
-	$(PYTHON) doc/plot_cutoff.py build/plots/cutoff slow \
-	  "signoff sim $(CONFIG) cutoff --corner slow, extracted comparator_core and cutoff_timer" doc/o1_difference.png
+	signoff sim $(CONFIG) cutoff --corner slow -j 2 --out $(PLOTS)/cutoff
+	$(PYTHON) doc/plot_cutoff.py $(PLOTS)/cutoff slow \
+	  "signoff sim $(CONFIG) cutoff --corner slow, $(EXTRACTED)" doc/o1_difference.png
+	$(PYTHON) doc/plot_codes.py build/tone/tt/codes.txt \
+	  "make tone, tt: 64 conversions in 8 chunks of signoff sim tone/tone.toml tone --corner tt --at chunk=K, transistors with $(EXTRACTED)" \
+	  doc/codes_vs_input.png
+	for corner in tt slow; do \
+	  signoff sim $(CONFIG) offset_shift --corner $$corner --samples 10 -j 2 --out $(PLOTS)/offset_shift_$$corner || exit 1; done
+	$(PYTHON) doc/plot_offset.py \
+	  "signoff sim $(CONFIG) offset_shift --corner tt and slow --samples 10, $(EXTRACTED)" \
+	  doc/offset_vs_common_mode.png $(PLOTS)/offset_shift_tt $(PLOTS)/offset_shift_slow
+	-signoff sim $(CONFIG) decision --corner slow --samples 0 --at $(PLOT_COMMON_MODES) -j 2 --out $(PLOTS)/decision
+	$(PYTHON) doc/plot_decision.py $(PLOTS)/decision \
+	  "signoff sim $(CONFIG) decision --corner slow --samples 0 --at $(PLOT_COMMON_MODES), nominal, $(EXTRACTED)" \
+	  doc/decision_vs_common_mode.png
+	signoff sim $(CONFIG) energy --corner tt --at $(PLOT_COMMON_MODES) -j 2 --out $(PLOTS)/energy
+	$(PYTHON) doc/plot_energy.py $(PLOTS)/energy \
+	  "signoff sim $(CONFIG) energy --corner tt --at $(PLOT_COMMON_MODES), $(EXTRACTED)" \
+	  doc/energy_vs_common_mode.png
 
 # sar_logic through OpenROAD, outside all
 flow:

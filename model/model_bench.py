@@ -78,6 +78,18 @@ def sndr():
     print(f"sndr_db = {spectrum.sndr_db(codes, TONE_BIN):.2f}")
 
 
+def tone():
+    """The model on the 64-conversion tone of the transistor tone record, with this corner's parameters."""
+    _, folder, parameters = prepare()
+    program = compile_model(folder)
+    codes = run_model(folder, program, parameters, folder / "model_tone_codes.txt", "+tone_bin=31",
+                      "+tone_points=64", f"+tone_dbfs={TONE_DBFS}")
+    if len(codes) != 64:
+        raise blocks.BlockError(f"the model wrote {len(codes)} codes, expected 64")
+    print(f"model codes of the 64-conversion tone in {folder / 'model_tone_codes.txt'}")
+    print(f"tone_sndr_db = {spectrum.sndr_db(codes, 31):.2f}")
+
+
 def agreement():
     environment, folder, parameters = prepare()
     log = blocks.run("conversion", ROOT / "benches" / "conversion.sp", folder / "blocks",
@@ -97,9 +109,9 @@ def agreement():
 
 
 def main(argv):
-    commands = {"sndr": sndr, "agreement": agreement}
+    commands = {"sndr": sndr, "agreement": agreement, "tone": tone}
     if len(argv) != 2 or argv[1] not in commands:
-        sys.exit("usage: model_bench.py sndr|agreement")
+        sys.exit("usage: model_bench.py sndr|agreement|tone")
     try:
         commands[argv[1]]()
     except (blocks.BlockError, ValueError, OSError) as error:

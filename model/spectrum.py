@@ -33,10 +33,8 @@ def sndr_db(codes, signal_bin):
     power[1:(points + 1) // 2] *= 2
     signal = power[signal_bin]
     rest = power[1:].sum() - signal
-    if signal <= 0:
-        raise ValueError("no signal in the tone's bin")
-    if rest <= 0:
-        return float("inf")
+    if signal <= 0 or rest <= 0:
+        raise ValueError("a flat record has no SNDR")
     return float(10 * np.log10(signal / rest))
 
 
