@@ -240,3 +240,31 @@ back onto O1 while it resolved (7 mV for a 1 mV input at tt and Vcm 0.6, against
 which no cut could reach. The cutoff bench now reads each variant's O1 difference only before that variant's latch
 outputs fall below 0.9 VDD. The cases cutoff_known and cutoff_latch_first hold it.
 
+
+## Model
+
+**Model codes one LSB above the transistors at the top of the range, two at fast.** model_agreement at fast gave
+251 where the transistors gave 249, with the offsets from a search that starts every trial from reset (-5.0 mV at
+Vcm 0.6 and -6.8 mV at 0.005). The transistor run at fast, read at each evaluation edge, showed the top plates
+kicked up by 15 to 22 mV at the start of each evaluation, unequally on the two sides, and the seventh decision of
+code 249 called N higher at +3.6 mV. The comparator always decides one cycle after its previous decision in a
+conversion, while the offset search never did. The model now takes its offset from a search whose every trial
+follows a high or a low first decision (benches/offset_history.sp), and picks the table by the latch's previous
+DEC. At fast that search gives -4.2 and -4.0 mV at 0.6 V, and the ten levels then agree within 1 LSB (1 LSB at
+every level, against 2 at code 249 before). The memory between the two tables is only 0.2 mV in that bench,
+because its 100 ohm sources restore the kick within about 0.4 ns, which the floating arrays of the converter do not.
+
+**Gain error from the top-plate parasitic is not what separates model and transistors.** Lowering the model's
+parasitic from the cdac bench's 45.4 fF to 20 fF made the fast codes match, but the transistor run's own steps
+(595.5 mV for the MSB group, 297.8 mV for the next) put the parasitic near 50 fF, as the cdac bench does. The model
+keeps the cdac bench's figure.
+
+**Decision table voided at slow.** At slow a 0.1 mV falling decision was not done when the comparator reset, and
+the table refused the whole run, so model_sndr gave no figure at slow. A decision still open at the reset now
+enters the table as one clock period, which the model reads as a miss and keeps the previous DEC, as the latch
+does. The table is taken at Vcm 0.6 and 0.005 V and the model uses the slower of the two, because at slow a rising
+1 mV decision near ground misses the low phase (4.18 ns at 0.15 V against 2.53 ns at 0.6 V, nominal).
+
+**Model bench stopped on an empty seed.** signoff sets SIGNOFF_SEED to an empty string for a row without mismatch
+samples, so model_agreement wrote `seed` with no number and the model refused the file. An empty seed now means
+seed 1.
