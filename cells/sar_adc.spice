@@ -83,6 +83,8 @@ xbufferdone done_l VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_1
 cwiresample sample VSS 30f
 cwireboost boost VSS 30f
 cwireclkc clkc VSS 10f
+* The logic's CLK pin (clock buffer input and routed wire) loads the clock buffer here, because the flow times from that pin.
+cwireclock clock VSS 12f
 cwiredp6 dp6 VSS 15f
 cwiredp5 dp5 VSS 15f
 cwiredp4 dp4 VSS 15f

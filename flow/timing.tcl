@@ -11,7 +11,5 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
 # one path to each converter-side output
-# Arrivals count from the edge at the CLK port and include its clkbuf_1 driver, which the converter
-# bench simulates too, so the delay handed to d_cosim is a little pessimistic.
 set converter_outputs [get_ports {SAMPLE BOOST CMP_EN DACP[*] DACN[*]}]
 report_checks -path_delay max -to $converter_outputs -endpoint_path_count 1 -group_path_count 100 -digits 4
