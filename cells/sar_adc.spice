@@ -84,7 +84,7 @@ cwiresample sample VSS 30f
 cwireboost boost VSS 30f
 cwireclkc clkc VSS 10f
 * The logic's CLK pin (clock buffer input and routed wire) loads the clock buffer here, because the flow times from that pin.
-cwireclock clock VSS 12f
+cwireclock clock VSS 7.5f
 cwiredp6 dp6 VSS 15f
 cwiredp5 dp5 VSS 15f
 cwiredp4 dp4 VSS 15f

@@ -24,8 +24,9 @@ export TNS_END_PERCENT = 100
 
 # clock to output
 # The converter bench takes the slowest clock to output as its d_cosim delay, so we leave the outputs
-# without port buffers (each drives one gate next to the block) and build the tree from clkbuf_8 in two levels.
+# without port buffers (each drives one gate next to the block). TritonCTS puts at most 15 registers on a
+# leaf under a root buffer, so flow/clock_root.tcl places one clkbuf_16 at the CLK pin for all 33 registers
+# before CTS, and CTS then leaves the net alone. The pin load is simulated on the converter's clkbuf_1.
 export BUFFER_PORTS_ARGS = -inputs
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_8
-export CTS_CLUSTER_SIZE = 40
-export CTS_CLUSTER_DIAMETER = 100
+export PRE_CTS_TCL = $(FLOW_DIR)clock_root.tcl
+export CTS_ARGS = -clk_nets CLK -buf_list sky130_fd_sc_hd__clkbuf_16
