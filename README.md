@@ -31,7 +31,7 @@ blocks as schematics, "schematic" means schematics with estimated wire loads. si
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Ten conversions, first after reset included, worst error (LSB) | 2 | 0 | 0 | 1 | extracted | met |
+| Ten conversions, first after reset included, worst error (LSB) | 2 | 1 | 0 | 1 | extracted | met |
 | Comparator offset sigma, Vcm 0.6 / 0.15 (mV, 30 samples) | 6 | 2.99 / 3.93 | 2.95 / 3.88 | 3.61 / 4.55 | extracted | met |
 | Offset sigma, Vcm 0.075 / 0.005 (mV, 10 samples) | 6 | 5.25 / 5.40 | 5.34 / 5.62 | 5.91 / 6.04 | extracted | open |
 | Offset shift from Vcm 0.6 to 0.15 / 0.075 / 0.005 (mV sigma, 30 samples) | 3.75 | 1.32 / 1.48 / 1.61 | 1.73 / 2.01 / 2.33 | 1.06 / 1.24 / 1.38 | extracted | met |
@@ -47,7 +47,7 @@ blocks as schematics, "schematic" means schematics with estimated wire loads. si
 | DAC settling 3 ns after the MSB step, fall / rise (LSB) | 0.25 | 0.002 / 0.0004 | 0.029 / 0.005 | 0.002 / 0.0001 | schematic | met |
 | Array capacitance a side (pF) | 4 | 3.863 | | | schematic | met |
 | Top-plate parasitic a side, switch charge included (fF) | 53 | 47.1 | 49.8 | 45.4 | schematic | met |
-| CLK to MSB driver input (ns) | 1.17 | 0.50 | 0.64 | 0.47 | extracted | met |
+| CLK to MSB driver input, routed logic delay in d_cosim (ns) | 1.17 | 1.911 | 2.125 | 1.867 | extracted | open |
 | SNDR on the model, logic flow, model agreement | | | | | | not built |
 
 The stretch energy ratio of 0.5 is missed (0.657 at best). The comparator draws 1054 fJ a decision at Vcm 0.6 and

@@ -187,6 +187,41 @@ switch NMOS passing 1.2 V read VIN + 0.9 V gate to body at cut-off, which no gat
 takes a channel as present from 0.3 V of gate drive (channel_vt), the onset of weak inversion of the lvt devices
 at slow.
 
+## Logic interface
+
+**CLK to the MSB driver over 1.17 ns, not fixed yet.** With the first routed sar_logic the conversion bench read
+2.368 ns at slow from CLK to the MSB driver input. The flow gave 1.828 ns from CLK to DACP[6] at ss, -40 C and 1.6 V,
+of which the clock tree (a clkbuf_1 driving cell at the port, then two levels of clkbuf_8) took 0.93 ns and the
+dfrtp_1 clock to Q 0.90 ns. Each attempt below ran `flow/run.sh`, `make logic-timing` and `signoff sim
+signoff/wimsar.toml conversion --corner slow` on the extracted comparator, and every conversion stayed at 0 LSB.
+Slacks are the flow's worst setup at slow and worst hold at fast.
+
+| Attempt | Change | Logic delay at slow (ns) | dac_delay at slow (ns) | Setup / hold slack (ns) | Route violations |
+|---|---|---|---|---|---|
+| 1 | CLK timed from the logic's pin with the clkbuf_1 slew (0.32 ns) instead of a driving cell, and the pin (12 fF) as load on the converter's clkbuf_1 | 1.602 | 2.392 | 2.4654 / 0.1136 | 0 |
+| 2 | as 1, one clkbuf_16 at the CLK pin for all 33 registers, placed before CTS, pin load 7.5 fF | 1.434 | 2.125 | 2.4319 / 0.1245 | 0 |
+| 3 | as 2, DACP, DACN and CMP_EN budgeted 1.3 ns instead of the half cycle, then their registers replaced by dfrtp_2 after floorplan | 1.496 | 2.188 | -0.2964 / 0.1237 | 0 |
+
+The clock buffer was not in fact counted twice. The flow's driving cell saw the routed pin (7.8 fF of wire to the first
+clkbuf_8 and its input), while the bench's clkbuf_1 drove only the and2b_1 of the comparator clock. In a test deck at
+slow the clkbuf_1 took 81 ps with the and2b_1 alone and 296 ps with 12 fF more. Attempt 1 counts that delay once, in
+the bench, and we kept it although the row rose by 24 ps.
+
+TritonCTS put at most 15 registers on a leaf under a root buffer, with clkbuf_8 or clkbuf_16 alike (clock network
+0.70 and 0.68 ns), and neither `-wire_unit` nor `set_max_fanout` changed that. It leaves a net that already has a
+clock buffer alone, and flow/clock_root.tcl uses that to insert the clkbuf_16 before CTS. Placed at the sinks' centroid the root gave
+1.436 ns, and at the pin 1.434 ns with 0.5 fF of pin wire instead of about 8 fF. Attempt 2 is kept.
+
+In attempt 3 the budget alone gave a setup slack of -0.234 ns and the repair made no move, because at the 13 fF a
+DAC register drives (the port and two gates inside the block) the larger flops are slower. Swapped in the routed
+netlist of attempt 1, DACP[6] took 61 ps longer as dfrtp_2 and 250 ps longer as dfrtp_4, and dfrtp_4 in a full flow
+on attempt 2 gave 1.694 ns. A dfxtp_1 without reset is only 13 ps faster than a dfrtp_1 in the Liberty at slow,
+which does not justify a change to the reset.
+
+After attempt 2 the converter's own part (its clkbuf_1 with the pin load, the bridges and the buf_8) takes 0.69 ns,
+so the logic would have to answer within 0.48 ns of its pin at slow. The dfrtp_1 clock to Q alone is 0.95 ns there.
+No flow setting can meet the row, which needs a change to the DAC path itself.
+
 ## Layout
 
 **Clock coupled onto one latch output.** In the first comparator_core layout the CLK wire ran beside OUTN in the gate
