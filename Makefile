@@ -97,7 +97,7 @@ crossings: netlists layouts cosim
 # datasheet pictures: the O1 difference at slow from its own cutoff run, and the layouts
 SAR_LOGIC_GDS := build/flow/results/sky130hd/sar_logic/base/6_final.gds
 
-$(SAR_LOGIC_GDS): flow/config.mk flow/constraint.sdc rtl/sar_logic.sv
+$(SAR_LOGIC_GDS): flow/config.mk flow/constraint.sdc flow/clock_root.tcl rtl/sar_logic.sv
 	flow/run.sh
 
 plots: netlists layouts cosim $(SAR_LOGIC_GDS)
