@@ -127,7 +127,7 @@ PLOT_COMMON_MODES := vcm=0.6,0.3,0.15,0.075,0.005
 
 SAR_LOGIC_GDS := build/flow/results/sky130hd/sar_logic/base/6_final.gds
 
-$(SAR_LOGIC_GDS): flow/config.mk flow/constraint.sdc rtl/sar_logic.sv
+$(SAR_LOGIC_GDS): flow/config.mk flow/constraint.sdc flow/clock_root.tcl rtl/sar_logic.sv
 	flow/run.sh
 
 plots: netlists layouts cosim $(SAR_LOGIC_GDS)
