@@ -64,7 +64,8 @@ def parse(text):
     return items
 
 
-def test_parameters_carry_units_sides_history_and_the_slowest_decision():
+def test_parameters_carry_units_sides_history_and_the_slowest_decision(monkeypatch):
+    monkeypatch.setattr(blocks, "DECISION_COMMON_MODES", (0.6, 0.005))
     items = parse(blocks.parameters(printed_blocks(), [(0.0, 80.0), (1.2, 90.0)], 1.8, 1.2, 7))
     assert items["vdd"] == [[1.8]] and items["vref"] == [[1.2]] and items["seed"] == [[7]]
     assert items["parasitic_p"][0][0] == pytest.approx(47e-15)
@@ -96,7 +97,14 @@ def test_resistance_table_is_sorted_and_garbled_readings_fail():
         blocks.resistance_table("ron at 0.6 V: 85 ohm\nron at 0.7 V: -3 ohm\n")
 
 
-def test_decision_tables_of_different_overdrives_fail():
+def test_decision_table_at_0_6_v_takes_the_slower_direction():
+    items = parse(blocks.parameters(printed_blocks(), [(0.0, 80.0), (1.2, 90.0)], 1.8, 1.2, 7))
+    assert [row[1] for row in items["decision"]] == pytest.approx(
+        [2.0e-9, 1.9e-9, 1.5e-9, 1.4e-9, 1.2e-9, 1.2e-9, 1.0e-9])
+
+
+def test_decision_tables_of_different_overdrives_fail(monkeypatch):
+    monkeypatch.setattr(blocks, "DECISION_COMMON_MODES", (0.6, 0.005))
     printed = printed_blocks()
     printed["decision_table_0.005"]["table_overdrive_mv"][2] = 2
     with pytest.raises(blocks.BlockError):

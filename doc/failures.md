@@ -297,8 +297,16 @@ keeps the cdac bench's figure.
 **Decision table voided at slow.** At slow a 0.1 mV falling decision was not done when the comparator reset, and
 the table refused the whole run, so model_sndr gave no figure at slow. A decision still open at the reset now
 enters the table as one clock period, which the model reads as a miss and keeps the previous DEC, as the latch
-does. The table is taken at Vcm 0.6 and 0.005 V and the model uses the slower of the two, because at slow a rising
-1 mV decision near ground misses the low phase (4.18 ns at 0.15 V against 2.53 ns at 0.6 V, nominal).
+does.
+
+**Decision table near ground too pessimistic.** At slow a rising 1 mV decision near ground that follows a 50 mV
+opposite decision misses the low phase (4.18 ns at Vcm 0.15 V against 2.53 ns at 0.6 V, nominal), and the table
+taken at Vcm 0.005 V misses every overdrive up to 1 mV. With the slower of the 0.6 V and 0.005 V tables the model
+gave 45.5 dB on the 64 conversions of the transistor tone record at slow, where the transistors gave 49.0 dB, and
+45.6 dB on the 1024-conversion tone. In a conversion the decision before a small residue is itself a small one, so
+the strong opposite decision of the bench does not occur there. The model takes the table at 0.6 V, where the
+decision time row is judged (48.0 dB on the same 64 conversions, 48.1 dB on 1024). The weakness stays in the
+datasheet.
 
 **Model bench stopped on an empty seed.** signoff sets SIGNOFF_SEED to an empty string for a row without mismatch
 samples, so model_agreement wrote `seed` with no number and the model refused the file. An empty seed now means
