@@ -148,6 +148,10 @@ plots: netlists layouts cosim $(SAR_LOGIC_GDS)
 	$(PYTHON) doc/plot_decision.py $(PLOTS)/decision \
 	  "signoff sim $(CONFIG) decision --corner slow --samples 0 --at $(PLOT_COMMON_MODES), nominal, $(EXTRACTED)" \
 	  doc/decision_vs_common_mode.png
+	signoff sim $(CONFIG) model_sndr --corner tt -j 3 --out $(PLOTS)/model_sndr
+	$(PYTHON) doc/plot_spectrum.py $(PLOTS)/model_sndr/spec/model_sndr/tt_sample_1/tone_codes.txt \
+	  "signoff sim $(CONFIG) model_sndr --corner tt, sample 1: model with parameters from block runs, $(EXTRACTED)" \
+	  doc/model_spectrum.png
 	signoff sim $(CONFIG) energy --corner tt --at $(PLOT_COMMON_MODES) -j 2 --out $(PLOTS)/energy
 	$(PYTHON) doc/plot_energy.py $(PLOTS)/energy \
 	  "signoff sim $(CONFIG) energy --corner tt --at $(PLOT_COMMON_MODES), $(EXTRACTED)" \

@@ -1,18 +1,15 @@
 """Figures printed by each run of one bench in a signoff sim output folder."""
 
 import re
+import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import blocks  # noqa: E402
 
 
 def figures(log):
-    printed = {}
-    for line in Path(log).read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            printed.setdefault(match.group(1), []).append(float(match.group(2)))
-    return printed
+    return blocks.figures(Path(log).read_text())
 
 
 # signoff names a run folder after its point, for example slow_vcm_0.15 or tt_sample_3

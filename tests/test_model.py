@@ -98,5 +98,11 @@ def reset_count(tmp_path, logic):
 
 
 def test_reset_test_counts_unknowns(tmp_path):
-    assert reset_count(tmp_path, "tests/cases/model/sar_logic_unreset.sv") > 0
+    # a copy of the logic with the deliberate bug of unreset.patch
+    broken = tmp_path / "rtl" / "sar_logic.sv"
+    broken.parent.mkdir()
+    broken.write_text((ROOT / "rtl" / "sar_logic.sv").read_text())
+    subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / "unreset.patch")], cwd=tmp_path, check=True)
+    assert "DATA   <= 8'd0;" not in broken.read_text()
+    assert reset_count(tmp_path, str(broken)) > 0
     assert reset_count(tmp_path, "rtl/sar_logic.sv") == 0
