@@ -20,6 +20,8 @@ xdecap VREF VSS vref_decap
 
 * clock, reset and decision into the logic
 * smallest cells that do the job, because these toggle every CLK cycle
+* The logic's own clkbuf_16 root takes CLK straight from the pin. A clkbuf_1 in front of it cost 0.3 ns at
+* slow and about 3 uW, so this one drives only the clock gate.
 xclockbuffer CLK VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_1
 xresetbuffer RST_N VSS VSS VDD VDD reset_n sky130_fd_sc_hd__buf_1
 xdecisionbuffer dec VSS VSS VDD VDD decision sky130_fd_sc_hd__buf_1
@@ -31,7 +33,7 @@ xclockgate clock cmp_en VSS VSS VDD VDD clkc sky130_fd_sc_hd__and2b_1
 * outputs by logic_delay, the routed logic's slowest clock to output at the slow corner, which we keep
 * at every corner.
 * $ROOT is expanded where a deck includes this file, which lets every run folder find the library.
-ainputs [clock reset_n decision] [clock_d reset_n_d decision_d] to_logic
+ainputs [CLK reset_n decision] [clock_d reset_n_d decision_d] to_logic
 alogic [clock_d reset_n_d decision_d]
 + [sample_d boost_d cmp_en_d
 +  dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
@@ -83,8 +85,8 @@ xbufferdone done_l VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_1
 cwiresample sample VSS 30f
 cwireboost boost VSS 30f
 cwireclkc clkc VSS 10f
-* The logic's CLK pin (clock buffer input and routed wire) loads the clock buffer here, because the flow times from that pin.
-cwireclock clock VSS 7.5f
+* the logic's CLK pin, its clock root's input and routed wire
+cwireclock CLK VSS 7.5f
 cwiredp6 dp6 VSS 15f
 cwiredp5 dp5 VSS 15f
 cwiredp4 dp4 VSS 15f

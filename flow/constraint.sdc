@@ -12,8 +12,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # drivers and loads of the converter's own cells
-# The converter bench simulates its own clkbuf_1 into this pin's load, so CLK takes only that buffer's
-# slew at slow and not its delay a second time.
+# CLK comes straight from the converter's pin, whose driver the converter bench simulates. We keep the
+# 0.32 ns slew of a clkbuf_1 into this pin at slow, slower than the bench's own clock edge.
 set_input_transition 0.32 [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {RST_N DEC}]
 # 2.3 fF covers a buf_1, buf_2, buf_4 or and2b_1 input at the slow corner, and the MSB buf_8 takes 6.3 fF

@@ -201,6 +201,7 @@ Slacks are the flow's worst setup at slow and worst hold at fast.
 | 1 | CLK timed from the logic's pin with the clkbuf_1 slew (0.32 ns) instead of a driving cell, and the pin (12 fF) as load on the converter's clkbuf_1 | 1.602 | 2.392 | 2.4654 / 0.1136 | 0 |
 | 2 | as 1, one clkbuf_16 at the CLK pin for all 33 registers, placed before CTS, pin load 7.5 fF | 1.434 | 2.125 | 2.4319 / 0.1245 | 0 |
 | 3 | as 2, DACP, DACN and CMP_EN budgeted 1.3 ns instead of the half cycle, then their registers replaced by dfrtp_2 after floorplan | 1.496 | 2.188 | -0.2964 / 0.1237 | 0 |
+| 4 | as 2, the logic's clkbuf_16 takes CLK straight from the converter's pin, and the converter's clkbuf_1 drives only the clock gate | 1.434 | 1.894 | 2.4319 / 0.1245 | 0 |
 
 The clock buffer was not in fact counted twice. The flow's driving cell saw the routed pin (7.8 fF of wire to the first
 clkbuf_8 and its input), while the bench's clkbuf_1 drove only the and2b_1 of the comparator clock. In a test deck at
@@ -218,9 +219,15 @@ netlist of attempt 1, DACP[6] took 61 ps longer as dfrtp_2 and 250 ps longer as 
 on attempt 2 gave 1.694 ns. A dfxtp_1 without reset is only 13 ps faster than a dfrtp_1 in the Liberty at slow,
 which does not justify a change to the reset.
 
-After attempt 2 the converter's own part (its clkbuf_1 with the pin load, the bridges and the buf_8) takes 0.69 ns,
-so the logic would have to answer within 0.48 ns of its pin at slow. The dfrtp_1 clock to Q alone is 0.95 ns there.
-No flow setting can meet the row, which needs a change to the DAC path itself.
+Attempt 2 also put the analog power over its limit, at 150.42 uW against 150 at tt, because the converter's
+clkbuf_1 now charged the 7.5 fF of the logic's clock pin at every cycle (about 3 uW). A clkbuf_1 driving a clkbuf_16
+is a taper the wrong way round, so attempt 4 takes the logic's clock from the pin, as a hard block's clock root
+normally is, and leaves the clkbuf_1 to the comparator's clock gate. The analog power fell to 147.55 uW and the row
+to 1.894 ns, with every conversion at slow still exact. CLK now presents about 10 fF to its driver.
+
+After attempt 4 the converter's own part (the bridges and the buf_8) takes about 0.46 ns, so the logic would have
+to answer within about 0.7 ns of its pin at slow. The dfrtp_1 clock to Q alone is 0.95 ns there. No flow setting
+can meet the row, which needs a change to the DAC path itself.
 
 ## Layout
 
