@@ -59,8 +59,8 @@ First review
      - medium
      - The timer fault is aimed at energy_ratio.
      - fault timer_polarity
-     - Caught: in the sign-off run the patched copy fails energy_ratio at tt. On the sizes before the last
-       energy change the patch raised the ratio to 1.358 and 1.314 (``signoff sim ... energy`` in a scratch copy).
+     - Caught: in the sign-off run the patched copy fails energy_ratio at tt, with ratios of 1.329 and 1.359
+       (limit 0.75).
    * - DR6
      - At fast the unit shrinks to about 26 fF, so 45 fF of top-plate parasitic already costs 1.6 LSB at the code
        ends.
@@ -78,8 +78,9 @@ First review
      - A unit moved onto an unused position is not caught by the SNDR row.
      - medium
      - The DAC fault moves a unit from group 2 into group 4.
-     - DAC fault on sndr
-     - Not run yet: the model and its sndr bench are not built (listed).
+     - fault dac_unit on sndr
+     - Caught: with the patch the model gives 36.3 to 36.6 dB at every corner and sample (limit 46), against 47.7
+       to 48.4 dB without it. The model reads each group's capacitance from the units bench on the patched array.
    * - DR9
      - Returning the array to VREF while the inputs hold the top plates costs about 5.6 pJ a conversion.
      - medium
@@ -104,10 +105,13 @@ Second review
      - Routed logic takes about 2 ns from CLK to the driver inputs at slow, which eats the 3 ns of DAC settling,
        and no row sees it.
      - high
-     - The interface cells are transistors in every converter run, and a row holds their delay. The flow's port
-       constraints are still to be written.
-     - conversion bench (row dac_delay, at most 1.17 ns)
-     - 0.50 ns at tt, 0.64 at slow, 0.47 at fast. The flow constraint is listed in signoff/pending.
+     - The interface cells are transistors in every converter run, and a row holds their delay. The flow holds
+       DACP, DACN and CMP_EN to half a cycle, and the converter runs delay the logic by its routed clock to output
+       at slow (1.43 ns). One clkbuf_16 at the pin clocks every register.
+     - conversion bench (row dac_delay, at most 1.17 ns); logic_flow
+     - 1.790 ns at tt, 1.894 at slow, 1.778 at fast with the routed logic (limit 1.17). Not met and listed, with
+       four attempts in doc/failures.md. The ten conversions stay exact at slow, where the DAC has about 2.3 ns
+       left to settle.
    * - 2
      - Turning off only the tail lets the input pair join O1P to O1N at low common mode, so latch mismatch
        decides the low bits.
@@ -141,8 +145,10 @@ Review of the first converter
      - The 16/6 um gate (117 to 1906 ohm at slow) cannot track a -1 dBFS tone near 4.84 MHz at slow.
      - high
      - Bootstrapped NMOS (10 um lvt, 11 x 11 um boot capacitor), minimum lvt PMOS.
-     - track bench at every corner and at fast with 1.62 V (rows track_sndr, track_sndr_crossing)
-     - 75.9 dB at tt, 74.7 at slow, 77.5 at fast, 74.0 at the crossing (limit 58).
+     - track bench at every corner and at fast with 1.62 V (rows track_sndr, track_sndr_crossing); model_sndr,
+       whose model tracks through the switch bench's resistance table
+     - 75.9 dB at tt, 74.7 at slow, 77.5 at fast, 74.0 at the crossing (limit 58). Model SNDR 48.3 to 48.4 dB at
+       tt, 47.7 to 48.2 at slow and 47.9 to 48.0 at fast, three samples a corner (limit 46).
    * - DR11
      - A gate lifted to VIN + VDD meets a drain still at the previous sample at track start.
      - high
@@ -163,8 +169,10 @@ Review of the first converter
      - An offset that moves with the common mode misplaces the transitions of the early bits.
      - high
      - Timer and preamplifier retuned (DR14), kick of the held O1 pair.
-     - offset_shift bench (rows offset_shift_150, _75, _5, 30 samples)
-     - 1.32 to 1.61 mV at tt, 1.73 to 2.33 at slow, 1.06 to 1.38 at fast (limit 3.75).
+     - offset_shift bench (rows offset_shift_150, _75, _5, 30 samples); model_sndr, which takes each sample's
+       offset at Vcm 0.6, 0.15, 0.075 and 0.005 V
+     - 1.32 to 1.61 mV at tt, 1.73 to 2.33 at slow, 1.06 to 1.38 at fast (limit 3.75). Model SNDR at least 47.7 dB
+       over the nine samples (limit 46).
    * - DR14
      - At slow and low common mode the cut came 0.3 ns after the O1 difference peaked.
      - high
@@ -181,8 +189,10 @@ Review of the first converter
      - high
      - Reset holds SAMPLE, BOOST and CMP_EN low with the array at VREF, and the first SAMPLE rise comes 87.5 ns
        after reset is released. Benches start the boot capacitors at 0 V.
-     - conversion rows, which count the first conversion after reset
-     - All ten codes right at tt and slow, within 1 LSB at fast.
+     - conversion rows, which count the first conversion after reset; model_agreement and the model's
+       testbench, which start from reset as the transistor bench does
+     - All ten codes right at slow, within 1 LSB at tt (the first conversion after reset) and at fast (limit 2).
+       The model agrees within 1 LSB at every corner.
    * - DR16
      - A spread within 100 ohm can still miss the tracking target.
      - medium

@@ -89,7 +89,7 @@ def worst(values, row, corner, condition, sense):
 
 
 def number(value):
-    return "" if value is None else f"{value:.3g}"
+    return "" if value is None else f"{value:.4g}"
 
 
 def tables(values):

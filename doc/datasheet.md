@@ -3,7 +3,40 @@
 wimsar is an 8-bit, 10 MS/s differential successive-approximation ADC hard block in SKY130 for the I/Q baseband
 of a low-power radio receiver. It samples on the top plates of two binary MIM arrays and resolves the code by
 monotonic downward switching, with a double-tail comparator whose preamplifier is cut off by a timer near its peak
-differential gain. There is no trim: every offset in this datasheet is untrimmed.
+differential gain. There is no trim, so every offset in this datasheet is untrimmed.
+
+## Operation
+
+Each side samples its input onto the top plate of a 127-unit array of cap_mim_m3_1 capacitors through a CMOS
+transmission gate whose NMOS gate is bootstrapped. During tracking every bottom plate sits at VREF. When SAMPLE
+falls the comparator decides the sign of the held difference, and at each following clock edge the logic grounds
+the next bottom-plate group (64, 32, ..., 1 units) on whichever side the comparator found higher. Both top plates
+therefore fall together, and the comparator's input common mode moves from 0.6 V toward ground over the eight
+decisions. After the last decision the arrays return to VREF while the top plates float, which draws almost no
+charge from VREF.
+
+The comparator is a double-tail design. Its PMOS input pair integrates onto two small capacitors (O1P and O1N),
+and an NMOS-input latch resolves the difference. A held-open preamplifier would keep integrating until its output
+common mode tripped the latch, long after its differential gain has peaked. In wimsar a timer turns the
+preamplifier's tail off near that peak. The timer is a current-starved delay line whose starving PMOS pair is
+gated by the two comparator inputs, so a lower common mode speeds the timer just as it speeds the preamplifier. The
+saving is in the comparator's energy per decision (see the results).
+
+The SAR logic is synthesisable SystemVerilog (rtl/sar_logic.sv). It is routed on sky130_fd_sc_hd with the kit's
+OpenROAD flow, and in the transistor benches it runs inside ngspice through d_cosim with the routed slow-corner
+clock-to-output delay.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+| VREF | supply | 1.2 V reference, supplies the DAC drivers, decoupled inside the block |
+| VINP, VINN | analog input | 0 to VREF each, common mode VREF/2 |
+| CLK | input | 120 MHz, about 10 fF (a clkbuf_1 for the comparator clock and the logic's clkbuf_16 clock root) |
+| RST_N | input | active low, asserted asynchronously, released on a CLK edge |
+| DATA[7:0] | output | offset binary, code = floor((VINP - VINN) / LSB) + 128, clamped to 0..255 |
+| DONE | output | high for one CLK cycle when DATA changes |
 
 ## Operating conditions
 
@@ -17,32 +50,187 @@ differential gain. There is no trim: every offset in this datasheet is untrimmed
 | Input common mode | | VREF/2 | | V |
 | Differential full scale | | 2 VREF | | V |
 | LSB | | 9.375 | | mV |
-
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, ground |
-| VREF | supply | 1.2 V reference, supplies the DAC drivers, decoupled inside the block |
-| VINP, VINN | analog input | 0 to VREF each |
-| CLK | input | 120 MHz |
-| RST_N | input | active low, asserted asynchronously, released on a CLK edge |
-| DATA[7:0] | output | offset binary, code = floor((VINP - VINN) / LSB) + 128, clamped to 0..255 |
-| DONE | output | high for one CLK cycle when DATA changes |
+| Source impedance of each input (as simulated) | | 100 | | ohm |
 
 ## Timing
 
-A conversion takes twelve CLK cycles, and cycle n starts at rising edge n. SAMPLE is high for cycles 0 to 2 (25 ns
-of tracking) and falls at edge 3; the sampling NMOS is plainly driven in cycle 0 and bootstrapped in cycles 1 and 2.
-The comparator evaluates while CLK is low in cycles 3 to 10, and the logic takes each decision at the next rising
-edge. DATA loads at edge 11 and DONE is high for that cycle.
+A conversion takes twelve CLK cycles, and cycle n starts at rising edge n.
+
+| Cycles | SAMPLE | Comparator | DAC |
+|---|---|---|---|
+| 0, 1, 2 | high, 25 ns of tracking (NMOS gate boosted from edge 1) | reset | every bottom plate at VREF |
+| 3 | falls at edge 3 (hold) | evaluates while CLK is low | unchanged |
+| 4 to 10 | low | evaluates while CLK is low | at each edge the next group of the higher side is grounded |
+| 11 | low | reset | all back to VREF, top plates floating; DATA loads and DONE is high |
+
+The comparator clock is CMP_EN and not CLK, so the comparator evaluates in the low half of the clock and the DAC
+has the high half to settle. A decision latch holds DEC while the comparator resets. A decision that has not
+settled by the end of the low phase leaves the previous DEC in the latch. That only happens when the residue is
+far below one LSB, so the code moves by one LSB at most.
 
 While RST_N is low the switches are open, the comparator is idle and every bottom plate is at VREF, so the boot
 capacitors charge. After RST_N is released, the logic synchronises it and then runs the idle cycles 3 to 11 with the
 comparator and DAC at rest, so the first SAMPLE rise comes at least one 75 ns hold later (87.5 ns in the converter
-bench, which releases RST_N half a cycle before a rising edge). The first DONE follows one conversion after that. That
-first conversion is already right: every code bench counts it.
+bench, which releases RST_N half a cycle before a rising edge). The first DONE follows one conversion after that.
+Every code bench counts that first conversion, and it is within 1 LSB at every corner.
 
-## Performance
+## Results
 
-The figures and the runs that made them are in the README's table of results.
+Each table has a column a corner: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and
+fast (ff, 1.98 V, 85 C, low). The netlist column says what was simulated. "Transistors, comparator extracted" is
+the whole converter with comparator_core and cutoff_timer as their C-only extraction from the Magic layout and
+every other block as its schematic with estimated wire loads. "Extracted" is the comparator alone in that form.
+"Model" is the real-number model with its parameters from block runs at the same corner. The noise rows are
+estimates from .noise, because ngspice has no periodic noise analysis. A blank cell is a corner at which the row
+is not run.
+
+<!-- results: generated by doc/results.py, do not edit -->
+From signoff run signoff/wimsar.toml, run by .ci/run on a clean clone of commit 1f859d3.
+
+### Converter
+
+| Parameter | tt | slow | fast | Limit | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| Worst code error, ten conversions | 1 | 0 | 1 | at most 2 | LSB | transistors, comparator extracted |
+| SNDR, -1 dBFS at 4.912 MHz, 1024 conversions, worst of 3 samples | 48.32 | 47.67 | 47.89 | at least 46 | dB | model |
+| Model code against transistor code, ten conversions | 1 | 1 | 1 | at most 1 | LSB | model and transistors, comparator extracted |
+| Analog power at 10 MS/s, VREF included | 147.6 |  |  | at most 150 | uW | transistors, comparator extracted |
+| CLK to the MSB driver input | 1.79 | 1.894 | 1.778 | at most 1.17 | ns | transistors, comparator extracted |
+| VREF droop at an evaluation | 0.0002133 | 0.001813 | 0.0001067 | at most 0.25 | LSB | transistors, comparator extracted |
+
+### Comparator
+
+| Parameter | tt | slow | fast | Limit | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| Offset sigma at Vcm 0.6 V, 30 samples, untrimmed | 2.991 | 2.953 | 3.613 | at most 6 | mV | extracted |
+| Offset sigma at Vcm 0.15 V, 30 samples, untrimmed | 3.927 | 3.881 | 4.548 | at most 6 | mV | extracted |
+| Offset sigma at Vcm 0.075 V, 10 samples | 5.252 | 5.338 | 5.913 | at most 6 | mV | extracted |
+| Offset sigma at Vcm 0.005 V, 10 samples | 5.404 | 5.623 | 6.039 | at most 6 | mV | extracted |
+| Offset shift sigma, Vcm 0.6 to 0.15 V, 30 samples | 1.325 | 1.727 | 1.057 | at most 3.75 | mV | extracted |
+| Offset shift sigma, Vcm 0.6 to 0.005 V, 30 samples | 1.614 | 2.328 | 1.381 | at most 3.75 | mV | extracted |
+| Decision time 1 mV beyond the offset, worst of 30 samples |  | 2.902 |  | at most 3 | ns | extracted |
+| Energy per decision over the held-open variant's, Vcm 0.6 V | 0.7435 |  |  | at most 0.75 |  | extracted |
+| Energy per decision over the held-open variant's, Vcm 0.15 V | 0.6575 |  |  | at most 0.75 |  | extracted |
+| Input-referred noise at Vcm 0.6 V, .noise estimate | 0.4296 | 0.1998 | 0.7165 | at most 1.5 | mV rms | extracted |
+| Input-referred noise at Vcm 0.15 V, .noise estimate | 0.5675 | 0.3191 | 0.8669 | at most 1.5 | mV rms | extracted |
+| O1 difference at the cut over the held-open peak, worst Vcm | 3.212 | 2.012 | 3.746 | at least 0.9 |  | extracted |
+
+### Sampling switch and DAC
+
+| Parameter | tt | slow | fast | Limit | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| Sampled -1 dBFS tone at 4.84 MHz, SNDR | 75.86 | 74.73 | 77.52 | at least 58 | dB | schematic |
+| On-resistance spread over 0 to 1.2 V | 10.86 | 14.66 | 10.37 | at most 100 | ohm | schematic |
+| Hold droop over 75 ns | 0.0001103 | 4.083e-06 | 0.0173 | at most 0.25 | LSB | schematic |
+| Largest device voltage over VDD at track start | 1.026 | 1.032 | 1.027 | at most 1 |  | schematic |
+| Largest device voltage over VDD at the hold edge | 1.035 | 1.082 | 1.027 | at most 1 |  | schematic |
+| Top-plate error 3 ns after the MSB step | 0.001926 | 0.0295 | 0.001446 | at most 0.25 | LSB | schematic |
+| Top-plate error 3 ns after the MSB return | 0.000448 | 0.004651 | 6.4e-05 | at most 0.25 | LSB | schematic |
+| Array capacitance a side | 3.863 |  |  | at most 4 | pF | schematic |
+| Top-plate parasitic a side, channel charge included | 47.14 | 49.83 | 45.43 | at most 53 | fF | schematic |
+<!-- end of results -->
+
+## Model
+
+sar_adc_model (model/sar_adc_model.sv) is a timed real-number model of the analog part around the unchanged
+sar_logic. Its parameters come from block runs at the corner and mismatch sample being modelled, made in the same
+command bench (model/model_bench.py) on the same netlists as the other benches:
+
+| Parameter | Block run |
+|---|---|
+| Comparator offset at Vcm 0.6, 0.15, 0.075 and 0.005 V, after a high and after a low previous decision, interpolated between | offset search at each common mode within one mismatch sample, every trial following a first decision of that sign (benches/offset_history.sp) |
+| Input-referred noise at Vcm 0.6 and 0.15 V, drawn from a fixed seed | noise bench, a .noise estimate (benches/noise.sp) |
+| Decision time against overdrive, 0.1 to 100 mV beyond the offset, slower direction | benches/decision_table.sp at Vcm 0.6 V, where the decision time row is judged |
+| Each bottom-plate group's capacitance, both sides | charge into each held top plate as each group steps (benches/units.sp) |
+| Top-plate parasitic a side, switch channel charge included | cdac bench |
+| Switch on-resistance against input voltage, late in tracking after a hold | switch bench |
+
+The model tracks each input through the on-resistance table and the 100 ohm source onto the array for the 25 ns
+of SAMPLE, holds, shares charge on the arrays as the logic grounds groups, and decides at each comparator clock
+with the offset and noise of the common mode at that moment. The offset is taken after a decision of the same sign
+as the one the latch still holds, because in a conversion the comparator always decides one cycle after its last
+decision, and a search that starts every trial from reset put the model 2 LSB from the transistors at fast. A
+decision slower than the low phase leaves the previous DEC. The DAC steps settle at once in the model, since the
+dac_settle bench leaves at most 0.03 LSB 3 ns after the MSB step, and the transistor conversions at slow, where the
+routed logic leaves the DAC about 2.3 ns, are exact.
+
+Two runs compare the model with the transistors. model_agreement converts the ten levels of the conversion bench
+both ways at each corner (table above). `make tone`, outside CI, converts 64 samples of a -1 dBFS tone at bin 31 of
+64 (4.84 MHz) on the whole converter as transistors at tt and slow, and the model converts the same tone with
+parameters from block runs at the same corner and no mismatch:
+
+| 64 conversions, -1 dBFS at 4.84 MHz | tt | slow |
+|---|---|---|
+| Transistors, comparator extracted (`make tone`) | 49.19 dB | 48.88 dB |
+| Model, same tone, parameters from the corner's block runs | 48.57 dB | 47.96 dB |
+
+Both columns come from one `make tone` run on commit 1f859d3, which took 50 minutes with three decks at a time.
+
+With only 64 codes the SNDR of an ideal 8-bit quantiser fed the same inputs moves by about 2 dB with the sampling
+phase (48.3 dB at tt and 49.4 dB at slow for the inputs read at the SAMPLE fall), so the two columns are compared with each other and not
+with 6.02 N + 1.76 dB.
+
+## Logic
+
+sar_logic has 33 registers and 159 cells in all on sky130_fd_sc_hd, placed and routed on a 68 x 68 um die by the
+kit's stock OpenROAD flow (flow/run.sh). One clkbuf_16 at the CLK pin clocks every register. The port constraints
+hold DACP, DACN and CMP_EN to half a cycle after the rising CLK edge, and give DEC half a cycle from its arrival
+after the falling edge. Each corner is timed on its own with the routed parasitics and a 5 % derate:
+
+| Figure (`signoff sim signoff/wimsar.toml logic_flow`) | Value |
+|---|---|
+| Detailed-route and antenna violations | 0 |
+| Worst setup slack at slow (ss, 1.60 V, -40 C) | 2.43 ns |
+| Worst hold slack at fast (ff, 1.95 V, -40 C) | 0.12 ns |
+| Slowest clock to output at slow, from the CLK pin (DACP[6]) | 1.43 ns |
+
+The transistor benches delay the logic's outputs in d_cosim by that slowest clock-to-output figure
+(cells/logic_timing.spice, written by the flow script), so the conversions see the routed logic. The logic bench
+(`logic_bench`) runs sar_logic against the model with ideal analog parameters over 766 conversions, at every code
+centre and 0.1 LSB either side of every code transition, and checks the codes, the SAMPLE, BOOST and CMP_EN cycles,
+each DAC step's side and DONE. The reset test (`logic_reset`) runs sar_logic alone in Icarus through reset, with a
+reset asserted in the middle of a conversion, and counts unknown outputs after each release.
+
+## Plots
+
+Each plot is made by a committed script from the run named in its title, through `make plots` (the codes plot
+reads the tt record of `make tone`).
+
+| Plot | Run | Netlist |
+|---|---|---|
+| ![codes](codes_vs_input.png) | `make tone` at tt, 64 conversions | transistors, comparator extracted |
+| ![spectrum](model_spectrum.png) | model_sndr at tt, sample 1 | model |
+| ![offset](offset_vs_common_mode.png) | offset_shift at tt and slow, 10 samples | extracted |
+| ![decision](decision_vs_common_mode.png) | decision at slow, nominal, five common modes | extracted |
+| ![energy](energy_vs_common_mode.png) | energy at tt, five common modes | extracted |
+| ![O1](o1_difference.png) | cutoff at slow | extracted |
+
+The 64 transistor codes lie up to 4 LSB from the input read at the SAMPLE fall in the codes plot, because the
+switch opens a little before that edge, while the tone moves by up to 32 mV a nanosecond.
+
+The schematics (comparator_core_schematic.png, cutoff_timer_schematic.png, comparator_schematic.png) and layouts
+(comparator_core_layout.png, cutoff_timer_layout.png, sar_logic_layout.png) are in the same folder.
+
+At slow the comparator decides a falling input 1 mV beyond its offset in about 2.5 ns at every common mode, but a
+rising one after a 50 mV opposite decision takes 3.63 ns at Vcm 0.3 V and does not come within the low phase at
+0.15 V and below (nominal device). The decision time row is specified at 0.6 V, where it is met. In a conversion
+the decision before a small residue is itself a small one, and the transistor runs at slow show no code error from
+it.
+
+## Open rows
+
+Five rows of the specification and of our own are not met. Each stands on signoff/pending with its best figure,
+and doc/failures.md records the attempts.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Offset sigma at Vcm 0.005 V, 10 samples | 6 mV | 6.04 mV | fast | extracted |
+| Largest switch device voltage over VDD at track start | 1 | 1.032 | slow | schematic |
+| The same at fast and 1.62 V | 1 | 1.026 | fast, 1.62 V | schematic |
+| Largest switch device voltage over VDD at the hold edge | 1 | 1.082 | slow | schematic |
+| CLK to the MSB driver input | 1.17 ns | 1.894 ns | slow | transistors, comparator extracted |
+
+The switch rows are exceeded by a few percent of VDD, by ringing of about 50 mV on logic-level nodes at track start
+and by the gate cascode at the hold edge. The CLK to MSB driver row was set to leave 3 ns of the high phase for the
+DAC to settle. With the routed logic (1.43 ns at slow, 0.95 ns of it one register's clock to Q) the DAC has about
+2.3 ns, and the ten conversions at slow stay exact.
