@@ -20,8 +20,8 @@ xdecap VREF VSS vref_decap
 
 * clock, reset and decision into the logic
 * smallest cells that do the job, because these toggle every CLK cycle
-* The logic's own clkbuf_16 root takes CLK straight from the pin. A clkbuf_1 in front of it cost 0.3 ns at
-* slow and about 3 uW, so this one drives only the clock gate.
+* The logic's own clkbuf_16 root takes CLK straight from the pin. A clkbuf_1 in front of it cost 0.23 ns at
+* slow and 2.9 uW, so this one drives only the clock gate.
 xclockbuffer CLK VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_1
 xresetbuffer RST_N VSS VSS VDD VDD reset_n sky130_fd_sc_hd__buf_1
 xdecisionbuffer dec VSS VSS VDD VDD decision sky130_fd_sc_hd__buf_1

@@ -81,27 +81,24 @@ module logic_reset;
         dec_driven = 1'b1;
 
         // asserted in a decision cycle, between edges, and released on a rising edge
-        wait_until(42.3);
-        rst_n = 1'b0;
-        dec_driven = 1'b0;
-        #(SETTLE_NS);
-        check_reset_state("just after the assertion in a decision cycle");
-        wait_until(48);
-        rst_n = 1'b1;
-        wait_until(54.5);
-        dec_driven = 1'b1;
+        reset_pulse(42.3, 48, 54.5, "just after the assertion in a decision cycle");
 
         // asserted while tracking, released on a falling edge
-        wait_until(85.7);
+        reset_pulse(85.7, 90.5, 96.5, "just after the assertion while tracking");
+    end
+
+    // times in clock periods
+    task automatic reset_pulse(input real assert_at, input real release_at, input real driven_at, input string where);
+        wait_until(assert_at);
         rst_n = 1'b0;
         dec_driven = 1'b0;
         #(SETTLE_NS);
-        check_reset_state("just after the assertion while tracking");
-        wait_until(90.5);
+        check_reset_state(where);
+        wait_until(release_at);
         rst_n = 1'b1;
-        wait_until(96.5);
+        wait_until(driven_at);
         dec_driven = 1'b1;
-    end
+    endtask
 
     function automatic int unknown_count();
         return ((^sample) === 1'bx) + ((^boost) === 1'bx) + ((^cmp_en) === 1'bx) + ((^dacp) === 1'bx)
