@@ -109,3 +109,11 @@ def test_decision_tables_of_different_overdrives_fail(monkeypatch):
     printed["decision_table_0.005"]["table_overdrive_mv"][2] = 2
     with pytest.raises(blocks.BlockError):
         blocks.parameters(printed, [(0.0, 80.0), (1.2, 90.0)], 1.8, 1.2, 1)
+
+
+def test_offset_history_common_modes_follow_the_bench():
+    """The model labels the offsets by COMMON_MODES in the order the bench's search loop prints them."""
+    control = Path(__file__).resolve().parent.parent / "benches" / "measure" / "offset_history.ctl"
+    loops = [line.split()[2:] for line in control.read_text().splitlines() if line.startswith("foreach common ")]
+    assert len(loops) == 1, "offset_history.ctl must have one common-mode loop"
+    assert tuple(float(value) for value in loops[0]) == blocks.COMMON_MODES
