@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import blocks
@@ -91,9 +92,15 @@ def tone():
 
 
 def agreement():
-    environment, folder, parameters = prepare()
-    log = blocks.run("conversion", ROOT / "benches" / "conversion.sp", folder / "blocks",
-                     environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
+    # The ten transistor conversions need no block figure, so they run in their own folder beside the block
+    # runs: two ngspice processes for about 15 minutes instead of one for about 28 at slow.
+    environment = blocks.signoff_environment()
+    folder = Path(environment["SIGNOFF_DIR"])
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        conversion = pool.submit(blocks.run, "conversion", ROOT / "benches" / "conversion.sp", folder / "blocks",
+                                 environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
+        _, _, parameters = prepare()
+        log = conversion.result()
     rows = transistor_conversions(log)
 
     # the same levels, code centres, in the transistor bench's order and timing

@@ -57,6 +57,13 @@ which the spec rows took 35 minutes and the faults 29), with `make tone` sharing
 minutes. That is over the 30 minutes CI aims at, mostly because of the model benches and the DAC fault's nine model
 runs.
 
+Those times were read on one machine. On a later machine of the same size a conversion at tt took 9.7 minutes under
+signoff sim with the machine nearly idle, and the clean-clone CI run on commit 6ff68fa took 121 minutes (`make test`
+7263 s: spec rows 62 minutes, faults 58). In that run a model_sndr sample took 14 to 17.6 minutes, track up to 20
+and model_agreement 28 at slow, and model_agreement ran out of its 30 minutes at tt and fast. Its transistor
+conversions now run beside its block runs, and signoff/wimsar.toml doubles every time-out (patience = 2); see
+doc/failures.md (Benches).
+
 ## Blocks
 
 | Block | Source | Contents |

@@ -283,6 +283,13 @@ which no cut could reach. The cutoff bench now reads each variant's O1 differenc
 outputs fall below 0.9 VDD. The cases cutoff_known and cutoff_latch_first hold it.
 
 
+**model_agreement past its time-out.** In the clean-clone CI run on commit 6ff68fa, on a machine about three times
+slower a core than the one that had timed the benches, model_agreement took 28 minutes at slow (block runs 14, the
+ten transistor conversions 14) and had not finished at tt and fast when its 30 minutes ran out, so the spec step
+ended in an error. The transistor conversions need no block figure, so they now run beside the block runs, and a
+signoff sim at slow took 12 minutes. The configuration also sets patience = 2, which doubles every time-out: in the
+same run track took up to 20 minutes of its 30 and a model_sndr sample up to 17.6 of its 20.
+
 ## Model
 
 **Model codes one LSB above the transistors at the top of the range, two at fast.** model_agreement at fast gave
