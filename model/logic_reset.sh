@@ -10,4 +10,5 @@ mkdir -p "$out"
 iverilog -g2012 -Wall -Wno-timescale -o "$out/logic_reset.vvp" model/logic_reset.sv "$logic"
 vvp -n "$out/logic_reset.vvp" | tee "$out/logic_reset.log"
 
-grep -q '^unknown_outputs = [0-9]' "$out/logic_reset.log"
+grep -q "^unknown_outputs = [0-9]" "$out/logic_reset.log"
+grep -q "^wrong_reset_values = [0-9]" "$out/logic_reset.log"

@@ -88,21 +88,41 @@ def test_missing_levels_file_fails(model_tb, tmp_path):
     assert result.returncode != 0
 
 
-def reset_count(tmp_path, logic):
+def reset_figures(tmp_path, logic):
     result = subprocess.run(["bash", "model/logic_reset.sh", logic], cwd=ROOT, capture_output=True, text=True,
                             timeout=60, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stdout + result.stderr
-    counts = re.findall(r"^unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
-    assert len(counts) == 1
-    return int(counts[0])
+    figures = {}
+    for name in ("unknown_outputs", "wrong_reset_values"):
+        counts = re.findall(rf"^{name} = (\d+)$", result.stdout, re.MULTILINE)
+        assert len(counts) == 1
+        figures[name] = int(counts[0])
+    return figures
+
+
+def patched_logic(tmp_path, patch):
+    broken = tmp_path / "rtl" / "sar_logic.sv"
+    broken.parent.mkdir()
+    broken.write_text((ROOT / "rtl" / "sar_logic.sv").read_text())
+    subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / patch)], cwd=tmp_path, check=True)
+    return broken
+
+
+def test_reset_test_of_the_logic_is_clean(tmp_path):
+    assert reset_figures(tmp_path, "rtl/sar_logic.sv") == {"unknown_outputs": 0, "wrong_reset_values": 0}
 
 
 def test_reset_test_counts_unknowns(tmp_path):
     # a copy of the logic with the deliberate bug of unreset.patch
-    broken = tmp_path / "rtl" / "sar_logic.sv"
-    broken.parent.mkdir()
-    broken.write_text((ROOT / "rtl" / "sar_logic.sv").read_text())
-    subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / "unreset.patch")], cwd=tmp_path, check=True)
+    broken = patched_logic(tmp_path, "unreset.patch")
     assert "DATA   <= 8'd0;" not in broken.read_text()
-    assert reset_count(tmp_path, str(broken)) > 0
-    assert reset_count(tmp_path, "rtl/sar_logic.sv") == 0
+    assert reset_figures(tmp_path, str(broken))["unknown_outputs"] > 0
+
+
+def test_reset_test_checks_reset_values(tmp_path):
+    # a copy of the logic with the deliberate bug of boost_high.patch: nothing unknown, BOOST wrong
+    broken = patched_logic(tmp_path, "boost_high.patch")
+    assert "BOOST  <= 1'b1;" in broken.read_text()
+    figures = reset_figures(tmp_path, str(broken))
+    assert figures["unknown_outputs"] == 0
+    assert figures["wrong_reset_values"] > 0
