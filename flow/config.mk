@@ -11,6 +11,11 @@ export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.55
 
+# no mux2 cells
+# DEC reaches the registers late in the cycle (half a period, the decision limit and the comparator's latch),
+# and at ss a mux2 adds up to 0.64 ns on its way into DATA[0]. Without them the enable becomes NAND logic.
+export DONT_USE_CELLS = sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__mux2_8
+
 # slow and fast corners
 # We take the coldest view at each voltage. The slow one matches the converter's slow corner
 # (ss, -40 C), and at 1.95 V the cold ff cells are faster than the hot ones, so hold sees its worst case.

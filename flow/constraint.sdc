@@ -24,8 +24,11 @@ set_load 0.0063 [get_ports {DACP[6] DACN[6]}]
 set_output_delay $half_period -clock clk [get_ports {DACP[*] DACN[*] CMP_EN}]
 set_output_delay -min 0 -clock clk [get_ports {DACP[*] DACN[*] CMP_EN}]
 
-# DEC changes only after CLK falls, when the comparator evaluates, and its latch holds it through the rising edge.
-set_input_delay $half_period -clock clk [get_ports DEC]
+# DEC settles after CLK falls, within the 3 ns decision limit, and then passes the comparator's NAND set-reset
+# latch (two nand2_1 stages, 0.23 ns in the kit's ss, -40 C, 1.60 V tables), which we round up to 0.25 ns.
+set decision_limit 3.0
+set latch_delay 0.25
+set_input_delay [expr {$half_period + $decision_limit + $latch_delay}] -clock clk [get_ports DEC]
 
 # SAMPLE and BOOST get the DAC's half cycle, so the switches open and boost early in the high phase
 set_output_delay $half_period -clock clk [get_ports {SAMPLE BOOST}]

@@ -25,7 +25,9 @@ module sar_logic (
     logic       run_n;
     logic       primed;
     logic [3:0] cycle;
-    logic [2:0] group;
+    logic [3:0] next_cycle;
+    logic [6:0] active;
+    logic       returning;
 
     // reset synchronizer
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -34,13 +36,15 @@ module sar_logic (
     end
 
     assign run_n = reset_sync[1];
-    assign group = 3'(4'd9 - cycle);
+    assign next_cycle = (cycle == 4'(LAST_CYCLE)) ? 4'd0 : cycle + 4'd1;
 
     // cycle counter and outputs
     always_ff @(posedge CLK or negedge run_n) begin
         if (!run_n) begin
             cycle  <= 4'(START_CYCLE);
             primed <= 1'b0;
+            active <= 7'd0;
+            returning <= 1'b0;
             SAMPLE <= 1'b0;
             BOOST  <= 1'b0;
             CMP_EN <= 1'b0;
@@ -49,7 +53,7 @@ module sar_logic (
             DATA   <= 8'd0;
             DONE   <= 1'b0;
         end else begin
-            cycle  <= (cycle == 4'(LAST_CYCLE)) ? 4'd0 : cycle + 4'd1;
+            cycle  <= next_cycle;
             primed <= primed || (cycle == 4'(LAST_CYCLE));
             SAMPLE <= (cycle == 4'(LAST_CYCLE)) || (cycle < 4'd2);
             // the switch gate is lifted above VDD only from edge 1, once the top plate has left the old sample
@@ -57,18 +61,21 @@ module sar_logic (
             CMP_EN <= primed && (cycle >= 4'd2) && (cycle <= 4'd9);
             DONE   <= primed && (cycle == 4'd10);
 
+            // The group that the next edge writes, and the return, are decoded a cycle ahead, so DEC, which
+            // arrives late in the cycle, passes one gate to the registers.
+            active    <= (primed && next_cycle >= 4'd3 && next_cycle <= 4'd9) ? 7'(1) << (4'd9 - next_cycle) : 7'd0;
+            returning <= primed && (next_cycle == 4'd10);
+
             // Edge 4 grounds group 6 and edge 10 group 0. DACP keeps the first seven decisions,
             // since a group goes to ground on the P side exactly when DEC was 1.
-            if (primed && cycle >= 4'd3 && cycle <= 4'd9) begin
-                if (DEC) DACP[group] <= 1'b1;
-                else     DACN[group] <= 1'b1;
-            end
-
-            // last decision, array back to VREF while the top plates float
-            if (primed && cycle == 4'd10) begin
+            // At the last decision the array goes back to VREF while the top plates float.
+            if (returning) begin
                 DACP <= 7'd0;
                 DACN <= 7'd0;
                 DATA <= {DACP, DEC};
+            end else begin
+                DACP <= DACP | (active & {7{DEC}});
+                DACN <= DACN | (active & {7{~DEC}});
             end
         end
     end
