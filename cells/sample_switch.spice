@@ -76,8 +76,12 @@ XPULLUP cascode sample_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 CWIREGATE gate VSS 4f
 CWIRETOP boot_top VSS 3f
 CWIREBOTTOM boot_bottom VSS 6f
-* isolated p-well of the cascode to its deep n-well at VDD, about 20 um2
-* The kit's pw2dn diode model stalled the transient at the first track start, so a capacitor
-* of its junction value stands in.
-CWELL cascode VDD 10f
+* junctions of the two wells that leave the supplies
+* n-well of XCHARGE and XTOP on the boosted node to the substrate, 4 x 3 um
+* The kit's model set has no n-well to substrate diode, so its deep n-well one stands in.
+XWELLBOOT VSS boot_top sky130_fd_pr__model__parasitic__diode_ps2dn area=12 perim=14
+* isolated p-well of the cascode to its deep n-well at VDD, 5 x 4 um
+* The kit's pw2dn model carries a series resistance of 0.9 nohm, which stalls the transient at the first
+* track start, so a capacitor of its junction value at 1.62 V of reverse bias at slow stands in.
+CWELL cascode VDD 11f
 .ends sample_switch

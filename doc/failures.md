@@ -156,7 +156,16 @@ switch bench reads 76 to 92 ohm over 0 to 1.2 V at tt, slow and fast, and 91 to 
 
 **The kit's p-well diode stalled the transient.** With sky130_fd_pr__model__parasitic__diode_pw2dn on the isolated
 p-well of the gate cascode, the switch bench stopped at the first track start with a time step too small (tt). A
-capacitor of the junction's value stands in for it.
+capacitor of the junction's value stood in for it, and the boosted node's n-well had no junction at all. We
+diagnosed the stall on one diode alone: 20 um2 of pw2dn behind 1 kohm, driven from 1.62 to 1.1 V, stops ngspice at
+39 as at slow, and so do the kit's ps2dn and pd2nw. Each model in the kit's model set sets its series resistance to
+900e-12, a value per unit area, which ngspice applies as 0.9 nohm, so the junction sits behind an internal node
+with a conductance near 1e9 S. The same diode with its series resistance at 45 ohm (the per-area value over 20 um2)
+runs through, and so does the unchanged model with no series resistance. The model cannot be changed here, so the
+cascode's p-well keeps a capacitor of the junction's 11 fF (an AC run of pw2dn at 1.62 V of reverse bias at slow),
+listed as open. The boosted node's n-well now has the kit's ps2dn diode (12 um2, 14 um), which does run, because
+the model set has no n-well to substrate diode. With it, the switch bench at slow gives a spread of 18.2 ohm, a
+stress of 1.031 at track start and 1.048 at the hold edge, where 1.082 was read before.
 
 **Gate cascode held more than VDD at the hold edge.** At the hold edge the pull-down grounds the cascode's source
 while the switch gate is still at VIN + VDD, and when the gate instead falls late, it stands more than VDD above the
