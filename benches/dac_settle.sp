@@ -24,7 +24,8 @@
 * sources
 VDD vdd 0 {vdd}
 VREFSRC vref_source 0 {vref}
-RVREF vref_source vref 2
+* reference behind the largest source impedance that the block allows
+RVREF vref_source vref 10
 VIN vin_source 0 {vin}
 RIN vin_source vin 100
 VSAMPLE sample_source 0 pwl(0 0 {t_track} 0 {t_track+t_edge} {vdd} {t_hold} {vdd} {t_hold+t_edge} 0)
