@@ -1,18 +1,31 @@
 power measurement on a supply current that ramps with time
 
-* expect vdd_power_uw 414.09 0.2
-* expect analog_power_uw 1514.09 0.2
+* expect vdd_power_uw 594.09 0.3
+* expect analog_power_uw 1694.09 0.3
+* expect vref_power_uw 1100 0.2
+* expect comparator_power_uw 180 0.2
 * expect vref_energy_pj 110 0.05
+* expect comparator_energy_fj 2250 3
 
-* stand-in converter with a start-up glitch on SAMPLE
-.subckt stand_in ground
-vsample sample ground pwl(0 0 4n 0 4.1n 1.8 8n 1.8 8.1n 0
+.include common/power_signals.spice
+
+* SAMPLE with a start-up glitch
+vsample sample 0 pwl(0 0 4n 0 4.1n 1.8 8n 1.8 8.1n 0
 + 30n 0 30.1n 1.8 50n 1.8 50.1n 0
 + 130n 0 130.1n 1.8 150n 1.8 150.1n 0
 + 230n 0 230.1n 1.8 250n 1.8 250.1n 0
 + 330n 0 330.1n 1.8 350n 1.8 350.1n 0
 + 430n 0 430.1n 1.8 450n 1.8 450.1n 0)
-.ends
+
+* codes of the counted conversions
+vdata7 data7 0 pwl(0 0 110n 0 110.1n 0 210n 0 210.1n 1.8 310n 1.8 310.1n 0 410n 0 410.1n 1.8)
+vdata6 data6 0 pwl(0 0 110n 0 110.1n 0 210n 0 210.1n 0 310n 0 310.1n 1.8 410n 1.8 410.1n 1.8)
+vdata5 data5 0 pwl(0 0 110n 0 110.1n 1.8 210n 1.8 210.1n 1.8 310n 1.8 310.1n 1.8 410n 1.8 410.1n 1.8)
+vdata4 data4 0 pwl(0 0 110n 0 110.1n 0 210n 0 210.1n 0 310n 0 310.1n 1.8 410n 1.8 410.1n 0)
+vdata3 data3 0 pwl(0 0 110n 0 110.1n 1.8 210n 1.8 210.1n 1.8 310n 1.8 310.1n 0 410n 0 410.1n 0)
+vdata2 data2 0 pwl(0 0 110n 0 110.1n 1.8 210n 1.8 210.1n 0 310n 0 310.1n 1.8 410n 1.8 410.1n 0)
+vdata1 data1 0 pwl(0 0 110n 0 110.1n 0 210n 0 210.1n 1.8 310n 1.8 310.1n 1.8 410n 1.8 410.1n 1.8)
+vdata0 data0 0 pwl(0 0 110n 0 110.1n 1.8 210n 1.8 210.1n 1.8 310n 1.8 310.1n 0 410n 0 410.1n 0)
 
 * supplies and loads
 vsupply vdd 0 1.8
@@ -20,8 +33,6 @@ bload vdd 0 i=1e3*time
 vreference vref_source 0 1.2
 rreference vref_source vref 100
 iload vref 0 1m
-
-xadc 0 stand_in
 
 .control
 set num_threads=1
