@@ -26,6 +26,10 @@ vdata2 data2 0 pwl(0 0 110n 0 110.1n 1.8 210n 1.8 210.1n 0 310n 0 310.1n 1.8 410
 vdata1 data1 0 pwl(0 0 110n 0 110.1n 0 210n 0 210.1n 1.8 310n 1.8 310.1n 1.8 410n 1.8 410.1n 1.8)
 vdata0 data0 0 pwl(0 0 110n 0 110.1n 1.8 210n 1.8 210.1n 1.8 310n 1.8 310.1n 0 410n 0 410.1n 0)
 
+* comparator and its supply pin
+xcomparator 0 0 0 0 vdd 0 comparator_stand_in
+.probe i(xcomparator:5)
+
 * supplies and loads
 vsupply vdd 0 1.8
 bload vdd 0 i=1e3*time

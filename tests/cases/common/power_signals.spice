@@ -1,4 +1,4 @@
-* stand-in converter for the power measurement cases: DONE and a comparator that draws 100 uA from VDD through its fifth pin
+* stand-in converter for the power measurement cases: DONE, and a comparator that draws 100 uA through its fifth pin
 
 vdone done 0 pwl(0 0 20n 0 20.1n 1.8 28n 1.8 28.1n 0
 + 120n 0 120.1n 1.8 128n 1.8 128.1n 0
@@ -9,5 +9,3 @@ vdone done 0 pwl(0 0 20n 0 20.1n 1.8 28n 1.8 28.1n 0
 .subckt comparator_stand_in clkc inp inn dec vdd vss
 rload vdd vss 18k
 .ends
-xcomparator 0 0 0 0 vdd 0 comparator_stand_in
-.probe i(xcomparator:5)
