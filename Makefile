@@ -65,12 +65,12 @@ build/model/model_tb.vvp: $(MODEL_SOURCES)
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL_SOURCES)
 
-# ten conversions at typical
-CONVERSION_LOG := build/signoff/wimsar.sim.conversion/spec/conversion/tt/run.log
+# ten conversions at typical, on transistors and on the model
+CONVERSION_LOG := build/signoff/wimsar.sim.conversion/spec/conversion/tt/command.log
 
-convert: netlists cosim
-	signoff sim $(CONFIG) conversion --corner tt; status=$$?; \
-	  grep -E '^conversion [0-9]+ code' $(CONVERSION_LOG); exit $$status
+convert: netlists layouts cosim
+	signoff sim $(CONFIG) conversion --corner tt -j 1; status=$$?; \
+	  grep -E '^level [0-9]+:' $(CONVERSION_LOG); exit $$status
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests

@@ -1,29 +1,39 @@
-wimsar ten conversions across full scale with the SAR logic in d_cosim
+wimsar ten conversions a quarter LSB from transitions resolved at decisions 2 to 8, with the SAR logic in d_cosim
 
 * fixture
 .include $ROOT/benches/fixtures/converter.spice
 
+* levels
+* A differential input a quarter LSB above (side 1) or below (side -1) the transition from code c - 1 to c.
+* That transition is resolved at decision k when c is an odd multiple of 2^(8 - k). The first conversion
+* after reset counts, so the boot capacitors start it empty.
+*   conversion  1   2   3   4   5   6    7    8    9    10
+*   transition  7   34  60  88  96  144  192  196  222  249
+*   decision    8   7   6   5   3   4    2    6    7    8
+*   side        -1  1   -1  1   -1  1    -1   1    -1   1
+.func level(c, side) {(c - 128 + 0.25*side)*lsb}
+
 * inputs
-vinputp inp_source 0 pwl(0 {vcm + vid(6)/2}
-+ {tstep(0)} {vcm + vid(6)/2}   {tstep(0) + tramp} {vcm + vid(33)/2}
-+ {tstep(1)} {vcm + vid(33)/2}  {tstep(1) + tramp} {vcm + vid(60)/2}
-+ {tstep(2)} {vcm + vid(60)/2}  {tstep(2) + tramp} {vcm + vid(87)/2}
-+ {tstep(3)} {vcm + vid(87)/2}  {tstep(3) + tramp} {vcm + vid(114)/2}
-+ {tstep(4)} {vcm + vid(114)/2} {tstep(4) + tramp} {vcm + vid(141)/2}
-+ {tstep(5)} {vcm + vid(141)/2} {tstep(5) + tramp} {vcm + vid(168)/2}
-+ {tstep(6)} {vcm + vid(168)/2} {tstep(6) + tramp} {vcm + vid(195)/2}
-+ {tstep(7)} {vcm + vid(195)/2} {tstep(7) + tramp} {vcm + vid(222)/2}
-+ {tstep(8)} {vcm + vid(222)/2} {tstep(8) + tramp} {vcm + vid(249)/2})
-vinputn inn_source 0 pwl(0 {vcm - vid(6)/2}
-+ {tstep(0)} {vcm - vid(6)/2}   {tstep(0) + tramp} {vcm - vid(33)/2}
-+ {tstep(1)} {vcm - vid(33)/2}  {tstep(1) + tramp} {vcm - vid(60)/2}
-+ {tstep(2)} {vcm - vid(60)/2}  {tstep(2) + tramp} {vcm - vid(87)/2}
-+ {tstep(3)} {vcm - vid(87)/2}  {tstep(3) + tramp} {vcm - vid(114)/2}
-+ {tstep(4)} {vcm - vid(114)/2} {tstep(4) + tramp} {vcm - vid(141)/2}
-+ {tstep(5)} {vcm - vid(141)/2} {tstep(5) + tramp} {vcm - vid(168)/2}
-+ {tstep(6)} {vcm - vid(168)/2} {tstep(6) + tramp} {vcm - vid(195)/2}
-+ {tstep(7)} {vcm - vid(195)/2} {tstep(7) + tramp} {vcm - vid(222)/2}
-+ {tstep(8)} {vcm - vid(222)/2} {tstep(8) + tramp} {vcm - vid(249)/2})
+vinputp inp_source 0 pwl(0 {vcm + level(7, -1)/2}
++ {tstep(0)} {vcm + level(7, -1)/2} {tstep(0) + tramp} {vcm + level(34, 1)/2}
++ {tstep(1)} {vcm + level(34, 1)/2} {tstep(1) + tramp} {vcm + level(60, -1)/2}
++ {tstep(2)} {vcm + level(60, -1)/2} {tstep(2) + tramp} {vcm + level(88, 1)/2}
++ {tstep(3)} {vcm + level(88, 1)/2} {tstep(3) + tramp} {vcm + level(96, -1)/2}
++ {tstep(4)} {vcm + level(96, -1)/2} {tstep(4) + tramp} {vcm + level(144, 1)/2}
++ {tstep(5)} {vcm + level(144, 1)/2} {tstep(5) + tramp} {vcm + level(192, -1)/2}
++ {tstep(6)} {vcm + level(192, -1)/2} {tstep(6) + tramp} {vcm + level(196, 1)/2}
++ {tstep(7)} {vcm + level(196, 1)/2} {tstep(7) + tramp} {vcm + level(222, -1)/2}
++ {tstep(8)} {vcm + level(222, -1)/2} {tstep(8) + tramp} {vcm + level(249, 1)/2})
+vinputn inn_source 0 pwl(0 {vcm - level(7, -1)/2}
++ {tstep(0)} {vcm - level(7, -1)/2} {tstep(0) + tramp} {vcm - level(34, 1)/2}
++ {tstep(1)} {vcm - level(34, 1)/2} {tstep(1) + tramp} {vcm - level(60, -1)/2}
++ {tstep(2)} {vcm - level(60, -1)/2} {tstep(2) + tramp} {vcm - level(88, 1)/2}
++ {tstep(3)} {vcm - level(88, 1)/2} {tstep(3) + tramp} {vcm - level(96, -1)/2}
++ {tstep(4)} {vcm - level(96, -1)/2} {tstep(4) + tramp} {vcm - level(144, 1)/2}
++ {tstep(5)} {vcm - level(144, 1)/2} {tstep(5) + tramp} {vcm - level(192, -1)/2}
++ {tstep(6)} {vcm - level(192, -1)/2} {tstep(6) + tramp} {vcm - level(196, 1)/2}
++ {tstep(7)} {vcm - level(196, 1)/2} {tstep(7) + tramp} {vcm - level(222, -1)/2}
++ {tstep(8)} {vcm - level(222, -1)/2} {tstep(8) + tramp} {vcm - level(249, 1)/2})
 
 * saved nodes
 .save v(vdd) v(vref_source) v(vref) v(inp_source) v(inn_source) v(clk) v(done)

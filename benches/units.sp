@@ -8,7 +8,9 @@ units bench: capacitance of each bottom-plate group of both arrays, for the conv
 .param vstep={vref}
 .param tfirst=5n
 .param tgap=10n
-.param tedge=100p
+* A 100 ps edge at the 20 ps step read group 6 half a percent heavy, so the edge is slow. The top
+* plates are held, so its rate changes nothing else.
+.param tedge=1n
 .func tstep(k) {tfirst + k*tgap}
 
 * top plates held at the input common mode, their sources take the charge

@@ -1,4 +1,4 @@
-// Model testbench: converts a list of levels or a coherent tone and writes one code a line
+// Model testbench: converts a list of levels, a coherent tone or a slow ramp and writes one code a line
 
 `timescale 1ns / 1fs
 
@@ -6,6 +6,8 @@ module model_tb;
 
     localparam real PERIOD_NS = 1000.0 / 120.0;
     localparam real STEP_NS = 0.05;
+    // The ramp moves a small fraction of an LSB a conversion, so a coarser drive step keeps long ramps quick.
+    localparam real RAMP_STEP_NS = 1.0;
     localparam real VCM = 0.6;
     localparam real PI = 3.14159265358979;
 
@@ -24,6 +26,9 @@ module model_tb;
     int    tone_points;
     real   tone_dbfs;
     bit    tone;
+    int    ramp_conversions;
+    real   ramp_volts;
+    bit    ramp;
     int    conversions;
     int    codes_file;
     int    written = 0;
@@ -71,6 +76,7 @@ module model_tb;
         if (!$value$plusargs("parameters=%s", parameters_path)) $fatal(1, "no +parameters=FILE");
         if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "no +codes=FILE");
         tone = 0;
+        ramp = 0;
         if ($value$plusargs("levels=%s", levels_path)) begin
             read_levels(levels_path);
             conversions = levels.size();
@@ -81,8 +87,14 @@ module model_tb;
                 $fatal(1, "tone bin %0d of %0d points is not a tone", tone_bin, tone_points);
             tone = 1;
             conversions = tone_points;
+        end else if ($value$plusargs("ramp_conversions=%d", ramp_conversions)) begin
+            if (!$value$plusargs("ramp_volts=%f", ramp_volts)) $fatal(1, "no +ramp_volts=V");
+            if (ramp_conversions < 2 || ramp_volts <= 0.0)
+                $fatal(1, "a ramp of %0d conversions to %g V is not a ramp", ramp_conversions, ramp_volts);
+            ramp = 1;
+            conversions = ramp_conversions;
         end else begin
-            $fatal(1, "no +levels=FILE nor +tone_bin=B");
+            $fatal(1, "no +levels=FILE, +tone_bin=B nor +ramp_conversions=N");
         end
 
         adc.read_parameters(parameters_path);
@@ -90,6 +102,7 @@ module model_tb;
         if (codes_file == 0) $fatal(1, "cannot write the codes file %s", codes_path);
 
         if (tone) apply_tone();
+        else if (ramp) apply_ramp();
         else apply_levels();
     end
 
@@ -136,6 +149,20 @@ module model_tb;
             drive(amplitude * $sin(2.0 * PI * frequency_ghz * $realtime));
             step++;
             #(STEP_NS * step - $realtime);
+        end
+    endtask
+
+    // Ramp from -ramp_volts to +ramp_volts over the whole run, continuous from time 0. Conversion j holds
+    // its input at edge 15 + 12 j, so its level is about -ramp_volts + 2 ramp_volts (j + 1.25) / ramp_conversions.
+    task automatic apply_ramp();
+        real slope;
+        int  step;
+        slope = 2.0 * ramp_volts / (ramp_conversions * 12.0 * PERIOD_NS);
+        step = 0;
+        forever begin
+            drive(-ramp_volts + slope * $realtime);
+            step++;
+            #(RAMP_STEP_NS * step - $realtime);
         end
     endtask
 

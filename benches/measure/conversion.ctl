@@ -41,7 +41,7 @@ repeat 10
   if error gt worst
     let worst = error
   end
-  echo "conversion $&index code $&code ideal $&ideal error $&error"
+  echo "conversion $&index code $&code ideal $&ideal error $&error input_v $&vid"
   let index = index + 1
 end
 

@@ -94,7 +94,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pytest and numpy, the sk
 
 | Command | What it does |
 |---|---|
-| `make` | builds the xschem netlists, the array, the layouts, the Verilator library and the model testbench, then runs the ten conversions at tt and prints each code beside its ideal code |
+| `make` | builds the xschem netlists, the array, the layouts, the Verilator library and the model testbench, then runs the conversion bench at tt (the model's block runs, ten transistor conversions and the model at the same levels) and prints each level's ideal, transistor and model codes |
 | `make test` | the measurement tests (`pytest tests`) and `signoff run` on each configuration in signoff/ |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (crossings/crossings.toml), outside CI; results in doc/crossings.md |
 | `make tone` | 64 transistor conversions of a -1 dBFS tone at tt and slow as eight decks of eight conversions (tone/tone.toml), and the model on the same tone, outside CI; writes build/tone/CORNER/codes.txt and prints both SNDRs |

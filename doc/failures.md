@@ -282,12 +282,19 @@ back onto O1 while it resolved (7 mV for a 1 mV input at tt and Vcm 0.6, against
 which no cut could reach. The cutoff bench now reads each variant's O1 difference only before that variant's latch
 outputs fall below 0.9 VDD. The cases cutoff_known and cutoff_latch_first hold it.
 
+**Unit weights read heavy on the large groups.** The units bench stepped each bottom-plate group in 100 ps at a
+20 ps time step, and the integral of the top-plate current read group 6 as 64.32 units and group 5 as 32.09 at tt,
+nominal, while groups 4 to 0 were exactly binary. On the model's ramp that alone gave a DNL of 0.31 LSB at tt. The
+same deck with a 2 ps step, or with a 300 ps or 1 ns edge, reads 64.00 and 32.00. The top plates are held by the
+bench, so the edge is now 1 ns.
+
 
 **model_agreement past its time-out.** In the clean-clone CI run on commit 6ff68fa, on a machine about three times
 slower a core than the one that had timed the benches, model_agreement took 28 minutes at slow (block runs 14, the
 ten transistor conversions 14) and had not finished at tt and fast when its 30 minutes ran out, so the spec step
-ended in an error. The transistor conversions need no block figure, so they now run beside the block runs, and a
-signoff sim at slow took 12 minutes. The configuration also sets patience = 2, which doubles every time-out: in the
+ended in an error. The transistor conversions need no block figure, so they were run beside the block runs, and a
+signoff sim at slow took 12 minutes. Since then the two benches are one (conversion), which runs its block runs, the
+transistor deck and the model one after another, one ngspice process at a time. The configuration also sets patience = 2, which doubles every time-out: in the
 same run track took up to 20 minutes of its 30 and a model_sndr sample up to 17.6 of its 20.
 
 ## Model
