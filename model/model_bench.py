@@ -211,7 +211,7 @@ def conversion():
     transistor_codes = [code for _, _, code in rows]
     for index, ((level, ideal, transistor), model) in enumerate(zip(rows, model_codes), 1):
         print(f"level {index}: input {level:+.6f} V, ideal {ideal}, transistors {transistor}, model {model}")
-    print(f"cpu seconds: block runs {block_seconds:.0f}, transistor deck {deck_seconds:.0f}, model {model_seconds:.0f}")
+    print(f"cpu seconds: block runs {block_seconds:.0f}, transistor deck {deck_seconds:.0f}, model {model_seconds:.1f}")
     for name in DECK_FIGURES:
         print(f"{name} = {printed[name]:g}")
     print(f"code_difference_lsb = {code_difference(transistor_codes, model_codes)}")
