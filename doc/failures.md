@@ -336,9 +336,9 @@ seed 1.
 **Model codes off the transistors at levels a quarter LSB from a transition.** With the ten conversion levels a
 quarter LSB either side of transitions resolved at decisions 2 to 8, the model (noise off, parameters from the
 block runs of the same corner) gave a code other than the transistors' at 5 levels at tt, 4 at fast and none at
-slow, never by more than one code. The transistors read the four levels below their transition one code high at tt
-and fast and every level above it right, which a trip point of about -0.3 to -0.7 LSB and almost no gain error
-explain. The model takes its gain error from the cdac bench's top-plate parasitic (47.1 fF at tt, 45.4 at fast
+slow, never by more than one code. The transistors read four of the five levels below their transition one code
+high at tt and all five at fast, and every level above its transition right, which a trip point between -0.25 and
+-0.75 LSB and almost no gain error explain. The model takes its gain error from the cdac bench's top-plate parasitic (47.1 fF at tt, 45.4 at fast
 against units of 30.4 and 25.8), which moves codes 7 and 249 outward by about half an LSB. With the parasitic set
 to one unit and every other parameter kept, the model meets the transistors at 9 of the 10 levels at tt (code 192
 stays one high) and at all ten at fast. That puts the difference in how the transistors' top plates see the
