@@ -291,12 +291,19 @@ back onto O1 while it resolved (7 mV for a 1 mV input at tt and Vcm 0.6, against
 which no cut could reach. The cutoff bench now reads each variant's O1 difference only before that variant's latch
 outputs fall below 0.9 VDD. The cases cutoff_known and cutoff_latch_first hold it.
 
+**Unit weights read heavy on the large groups.** The units bench stepped each bottom-plate group in 100 ps at a
+20 ps time step, and the integral of the top-plate current read group 6 as 64.32 units and group 5 as 32.09 at tt,
+nominal, while groups 4 to 0 were exactly binary. On the model's ramp that alone gave a DNL of 0.31 LSB at tt. The
+same deck with a 2 ps step, or with a 300 ps or 1 ns edge, reads 64.00 and 32.00. The top plates are held by the
+bench, so the edge is now 1 ns.
+
 
 **model_agreement past its time-out.** In the clean-clone CI run on commit 6ff68fa, on a machine about three times
 slower a core than the one that had timed the benches, model_agreement took 28 minutes at slow (block runs 14, the
 ten transistor conversions 14) and had not finished at tt and fast when its 30 minutes ran out, so the spec step
-ended in an error. The transistor conversions need no block figure, so they now run beside the block runs, and a
-signoff sim at slow took 12 minutes. The configuration also sets patience = 2, which doubles every time-out: in the
+ended in an error. The transistor conversions need no block figure, so they were run beside the block runs, and a
+signoff sim at slow took 12 minutes. Since then the two benches are one (conversion), which runs its block runs, the
+transistor deck and the model one after another, one ngspice process at a time. The configuration also sets patience = 2, which doubles every time-out: in the
 same run track took up to 20 minutes of its 30 and a model_sndr sample up to 17.6 of its 20.
 
 ## Model
@@ -334,3 +341,15 @@ datasheet.
 **Model bench stopped on an empty seed.** signoff sets SIGNOFF_SEED to an empty string for a row without mismatch
 samples, so model_agreement wrote `seed` with no number and the model refused the file. An empty seed now means
 seed 1.
+
+**Model codes off the transistors at levels a quarter LSB from a transition.** With the ten conversion levels a
+quarter LSB either side of transitions resolved at decisions 2 to 8, the model (noise off, parameters from the
+block runs of the same corner) gave a code other than the transistors' at 5 levels at tt, 4 at fast and none at
+slow, never by more than one code. The transistors read four of the five levels below their transition one code
+high at tt and all five at fast, and every level above its transition right, which a trip point between -0.25 and
+-0.75 LSB and almost no gain error explain. The model takes its gain error from the cdac bench's top-plate parasitic (47.1 fF at tt, 45.4 at fast
+against units of 30.4 and 25.8), which moves codes 7 and 249 outward by about half an LSB. With the parasitic set
+to one unit and every other parameter kept, the model meets the transistors at 9 of the 10 levels at tt (code 192
+stays one high) and at all ten at fast. That puts the difference in how the transistors' top plates see the
+parasitic, switch channel charge included, which the model does not yet carry. The code_mismatches row stands on
+signoff/pending until the block runs give the model that gain.
