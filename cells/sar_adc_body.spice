@@ -15,14 +15,14 @@ xcomparator clkc TOPP TOPN dec VDD VSS comparator
 xdecap VREF VSS vref_decap
 
 * clock, reset and decision into the logic
-* smallest cells that do the job, because these toggle every CLK cycle
-* The logic's own clkbuf_16 root takes CLK straight from the pin. A clkbuf_1 in front of it cost 0.23 ns at
-* slow and 2.9 uW, so this one drives only the clock gate.
-xclockbuffer CLK VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_1
+* smallest cells that do the job
+* The logic's clkbuf_16 root and the clock gate take CLK straight from the pin. At tt a clkbuf_1 in front of
+* the gate drew 2.8 uW, and an and2b_1 gate 5.8 uW, because its inverted input toggled at 120 MHz while the
+* comparator was idle.
 xresetbuffer RST_N VSS VSS VDD VDD reset_n sky130_fd_sc_hd__buf_1
 xdecisionbuffer dec VSS VSS VDD VDD decision sky130_fd_sc_hd__buf_1
-* CLKC = CMP_EN and not CLK
-xclockgate clock cmp_en VSS VSS VDD VDD clkc sky130_fd_sc_hd__and2b_1
+* CLKC = CMP_EN and not CLK, inverting only the slow CMP_EN
+xclockgate CLK cmp_en VSS VSS VDD VDD clkc sky130_fd_sc_hd__nor2b_1
 
 * SAR logic
 * The bridge levels follow the corner's vdd parameter, which every bench defines. d_cosim delays its

@@ -16,7 +16,7 @@ set_timing_derate -late 1.05
 # 0.32 ns slew of a clkbuf_1 into this pin at slow, slower than the bench's own clock edge.
 set_input_transition 0.32 [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {RST_N DEC}]
-# 2.3 fF covers a buf_1, buf_2, buf_4 or and2b_1 input at the slow corner, and the MSB buf_8 takes 6.3 fF
+# 2.3 fF covers a buf_1, buf_2, buf_4 or nor2b_1 input at the slow corner, and the MSB buf_8 takes 6.3 fF
 set_load 0.0023 [all_outputs]
 set_load 0.0063 [get_ports {DACP[6] DACN[6]}]
 
