@@ -12,15 +12,14 @@ CELLS = ("comparator_core", "cutoff_timer", "sample_switch", "dac_driver", "cdac
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 RESISTANCE = re.compile(r"^ron at ([-+0-9.eE]+) V: ([-+0-9.eE]+) ohm$")
+TIME = re.compile(r"^decision (\d+) after (high|low): ([-+0-9.eE]+) mV in ([-+0-9.eE]+) ns$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 
-COMMON_MODES = (0.6, 0.15, 0.075, 0.005)
-NOISE_COMMON_MODES = (0.6, 0.15)
-# The table is taken where the decision time row is judged. At slow a rising decision near ground that
-# follows a 50 mV opposite one misses the low phase below 3 mV, which the transistor tone record does not show.
-DECISION_COMMON_MODES = (0.6,)
+DECISIONS = 8
+HISTORIES = ("high", "low")
+NOISE_COMMON_MODES = (0.6, 0.15, 0.075, 0.005)
 
 
 class BlockError(RuntimeError):
@@ -103,35 +102,59 @@ def resistance_table(log):
     return sorted(table)
 
 
-def parameters(printed, table, vdd, vref, seed):
+def decision_times(log):
+    """Decision time against overdrive for each decision and history, from the sequence bench's trials."""
+    tables = {(decision, history): {} for decision in range(1, DECISIONS + 1) for history in HISTORIES}
+    for line in log.splitlines():
+        line = line.strip()
+        if not re.match(r"^decision \d+ after ", line):
+            continue
+        match = TIME.match(line)
+        if not match:
+            raise BlockError(f"sequence: unparsed time line: {line}")
+        key = (int(match.group(1)), match.group(2))
+        overdrive, time = float(match.group(3)) * 1e-3, float(match.group(4)) * 1e-9
+        if key not in tables or overdrive <= 0 or time <= 0:
+            raise BlockError(f"sequence: unusable time line: {line}")
+        # two trials at one distance from the trip keep the slower time
+        tables[key][overdrive] = max(time, tables[key].get(overdrive, 0.0))
+    for (decision, history), points in tables.items():
+        if len(points) < 2:
+            raise BlockError(f"sequence: {len(points)} timed trials for decision {decision} after {history}")
+    return {key: sorted(points.items()) for key, points in tables.items()}
+
+
+def parameters(printed, times, table, vdd, vref, seed):
     """The parameter file's text from the blocks' figures."""
     lines = [f"vdd {vdd}", f"vref {vref}", "source_ohm 100"]
 
-    parasitic = take(printed["cdac"], "parasitic_ff", 1, "cdac")[0]
-    lines += [f"parasitic_p {parasitic * 1e-15:.6e}", f"parasitic_n {parasitic * 1e-15:.6e}"]
+    parasitic = take(printed["parasitic"], "parasitic_ff", 1, "parasitic")[0] * 1e-15
+    lines += [f"parasitic_p {parasitic:.6e}", f"parasitic_n {parasitic:.6e}"]
 
+    groups = {}
     for side in ("p", "n"):
-        groups = take(printed["units"], f"group_{side}_ff", 7, "units")
-        lines += [f"group_{side} {6 - index} {value * 1e-15:.6e}" for index, value in enumerate(groups)]
+        values = take(printed["units"], f"group_{side}_ff", 7, "units")
+        groups[side] = {6 - index: value * 1e-15 for index, value in enumerate(values)}
+        lines += [f"group_{side} {group} {groups[side][group]:.6e}" for group in range(6, -1, -1)]
 
-    for history in ("high", "low"):
-        offsets = take(printed["offset_history"], f"after_{history}_mv", len(COMMON_MODES), "offset_history")
-        lines += [f"offset_after_{history} {vcm} {value * 1e-3:.6e}" for vcm, value in zip(COMMON_MODES, offsets)]
+    # The bench's trip is the source difference at which decision k turns. The model compares its own top
+    # plates instead, which decision k-1 has moved apart by VREF C_group / C_total of group 8-k on the side it
+    # found higher, so the offset is the trip less that step with the sign of decision k-1.
+    for history, sign, side in (("high", 1, "p"), ("low", -1, "n")):
+        trips = take(printed["sequence"], f"trip_after_{history}_mv", DECISIONS, "sequence")
+        total = parasitic + sum(groups[side].values())
+        for decision, trip in enumerate(trips, 1):
+            step = 0.0 if decision == 1 else float(vref) * groups[side][8 - decision] / total
+            lines.append(f"offset_after_{history} {decision} {trip * 1e-3 - sign * step:.6e}")
 
     for vcm in NOISE_COMMON_MODES:
         noise = take(printed[f"noise_{vcm}"], "noise_mv_rms", 1, f"noise at {vcm} V")[0]
         lines.append(f"noise {vcm} {noise * 1e-3:.6e}")
 
-    # the slowest direction and common mode at each overdrive
-    decisions = [printed[f"decision_table_{vcm}"] for vcm in DECISION_COMMON_MODES]
-    overdrives = take(decisions[0], "table_overdrive_mv", 7, "decision_table")
-    times = [0.0] * len(overdrives)
-    for decision in decisions:
-        if take(decision, "table_overdrive_mv", 7, "decision_table") != overdrives:
-            raise BlockError("decision_table: the common modes ran different overdrives")
-        for name in ("table_rise_ns", "table_fall_ns"):
-            times = [max(old, new) for old, new in zip(times, take(decision, name, 7, "decision_table"))]
-    lines += [f"decision {overdrive * 1e-3:.6e} {time * 1e-9:.6e}" for overdrive, time in zip(overdrives, times)]
+    for history in HISTORIES:
+        for decision in range(1, DECISIONS + 1):
+            lines += [f"decision_after_{history} {decision} {overdrive:.6e} {time:.6e}"
+                      for overdrive, time in times[(decision, history)]]
 
     lines += [f"ron {vin} {resistance:.6g}" for vin, resistance in table]
     lines.append(f"seed {seed}")
@@ -139,20 +162,19 @@ def parameters(printed, table, vdd, vref, seed):
 
 
 def characterise(folder, header, netlist, vdd, vref, seed):
-    """Runs every block the model needs and returns the parameter file's text."""
+    """Runs every block the model needs, one at a time, and returns the parameter file's text."""
     benches = ROOT / "benches"
     printed = {}
-    printed["offset_history"] = figures(run("offset_history", benches / "offset_history.sp", folder, header, netlist))
+    log = run("sequence", benches / "sequence.sp", folder, header, netlist)
+    printed["sequence"] = figures(log)
+    times = decision_times(log)
     for vcm in NOISE_COMMON_MODES:
         log = run(f"noise_{vcm}", benches / "noise.sp", folder, header, netlist, {"vcm": vcm})
         printed[f"noise_{vcm}"] = figures(log)
-    for vcm in DECISION_COMMON_MODES:
-        log = run(f"decision_table_{vcm}", benches / "decision_table.sp", folder, header, netlist, {"vcm": vcm})
-        printed[f"decision_table_{vcm}"] = figures(log)
     printed["units"] = figures(run("units", benches / "units.sp", folder, header, netlist))
-    printed["cdac"] = figures(run("cdac", benches / "cdac.sp", folder, header, netlist))
-    table = resistance_table(run("switch", benches / "switch.sp", folder, header, netlist))
-    return parameters(printed, table, vdd, vref, seed)
+    printed["parasitic"] = figures(run("parasitic", benches / "parasitic.sp", folder, header, netlist))
+    table = resistance_table(run("ron", benches / "ron.sp", folder, header, netlist))
+    return parameters(printed, times, table, vdd, vref, seed)
 
 
 def signoff_environment():

@@ -1,8 +1,8 @@
 // Timed real-number model of the converter around the unchanged sar_logic.
 // While SAMPLE is high each top plate tracks its input through the switch and source resistance in 50 ps steps,
 // and SAMPLE's fall holds it. Grounding bottom-plate groups then shares charge on each array, and at every rise of
-// the comparator clock (CMP_EN and not CLK) a comparator sets DEC with an offset that follows its previous
-// decision, noise and a decision time.
+// the comparator clock (CMP_EN and not CLK) a comparator sets DEC. Its offset and decision time belong to the
+// decision's index in the conversion and to the previous DEC, and its noise to the top plates' common mode.
 // The testbench calls read_parameters(path) at time 0, before the first SAMPLE rise.
 //
 // DAC steps settle instantly here, because the transistor bench leaves at most 0.03 LSB 3 ns after the MSB step.
@@ -21,16 +21,19 @@ module sar_adc_model (
 
     localparam real STEP_NS = 0.05;
     localparam int  MAX_POINTS = 64;
+    localparam int  DECISIONS = 8;
 
     localparam int P = 0;
     localparam int N = 1;
 
-    localparam int OFFSET_AFTER_HIGH = 0;
-    localparam int OFFSET_AFTER_LOW  = 1;
-    localparam int NOISE             = 2;
-    localparam int DECISION          = 3;
-    localparam int RON               = 4;
-    localparam int CURVES            = 5;
+    localparam int LOW  = 0;
+    localparam int HIGH = 1;
+
+    // curves: noise, ron, then one decision time table for each previous DEC and decision
+    localparam int NOISE    = 0;
+    localparam int RON      = 1;
+    localparam int DECISION = 2;
+    localparam int CURVES   = DECISION + 2 * DECISIONS;
 
     // parameters of the corner
     real    vdd;
@@ -39,6 +42,7 @@ module sar_adc_model (
     real    parasitic[2];
     real    group_c[2][7];
     real    total_c[2];
+    real    offset[2][DECISIONS];
     integer seed;
     bit     loaded = 0;
 
@@ -62,6 +66,7 @@ module sar_adc_model (
     real previous_rise = 0.0;
     real overdrive;
     real decision_ns;
+    int  decision_index = 0;
 
     logic DEC = 1'b0;
     logic SAMPLE;
@@ -88,23 +93,17 @@ module sar_adc_model (
 
     // parameter file
     // Icarus compares strings in a case statement wrongly, so keywords go through if chains.
-    function automatic int curve_of(string word);
-        if (word == "offset_after_high") return OFFSET_AFTER_HIGH;
-        if (word == "offset_after_low") return OFFSET_AFTER_LOW;
-        if (word == "noise") return NOISE;
-        if (word == "decision") return DECISION;
-        if (word == "ron") return RON;
+    function automatic int history_of(string word);
+        if (word == "offset_after_high" || word == "decision_after_high") return HIGH;
+        if (word == "offset_after_low" || word == "decision_after_low") return LOW;
         return -1;
     endfunction
 
     function automatic string curve_name(int curve);
-        case (curve)
-            OFFSET_AFTER_HIGH: return "offset_after_high";
-            OFFSET_AFTER_LOW:  return "offset_after_low";
-            NOISE:             return "noise";
-            DECISION:          return "decision";
-            default:           return "ron";
-        endcase
+        if (curve == NOISE) return "noise";
+        if (curve == RON) return "ron";
+        return $sformatf("decision_after_%0s %0d", (curve - DECISION) / DECISIONS == HIGH ? "high" : "low",
+                         (curve - DECISION) % DECISIONS + 1);
     endfunction
 
     task automatic set_scalar(input string path, input int line_number, input string word, inout real value,
@@ -114,6 +113,14 @@ module sar_adc_model (
         seen = 1;
     endtask
 
+    function automatic int decision_of(input string path, input int line_number, input real number);
+        int decision;
+        decision = $rtoi(number);
+        if (decision < 1 || decision > DECISIONS || number != decision)
+            $fatal(1, "%s:%0d: no decision %g", path, line_number, number);
+        return decision;
+    endfunction
+
     task automatic read_parameters(input string path);
         integer file;
         integer count;
@@ -121,15 +128,19 @@ module sar_adc_model (
         integer side;
         integer group;
         integer curve;
+        integer history;
+        integer decision;
         string  line;
         string  word;
         string  extra;
         real    first;
         real    second;
+        real    third;
         real    seed_value;
         bit     seen_vdd, seen_vref, seen_source, seen_seed;
         bit     seen_parasitic[2];
         bit     seen_group[2][7];
+        bit     seen_offset[2][DECISIONS];
 
         seen_vdd = 0;
         seen_vref = 0;
@@ -139,6 +150,8 @@ module sar_adc_model (
             seen_parasitic[side] = 0;
             for (group = 0; group < 7; group++) seen_group[side][group] = 0;
         end
+        for (history = LOW; history <= HIGH; history++)
+            for (decision = 0; decision < DECISIONS; decision++) seen_offset[history][decision] = 0;
         for (curve = 0; curve < CURVES; curve++) table_size[curve] = 0;
 
         file = $fopen(path, "r");
@@ -148,10 +161,14 @@ module sar_adc_model (
         while ($fgets(line, file)) begin
             line_number++;
             word = "";
-            count = $sscanf(line, "%s %f %f %s", word, first, second, extra);
+            count = $sscanf(line, "%s %f %f %f %s", word, first, second, third, extra);
             if (count <= 0 || word.len() == 0 || word.substr(0, 0) == "#") continue;
 
-            curve = curve_of(word);
+            history = history_of(word);
+            curve = -1;
+            if (word == "noise") curve = NOISE;
+            if (word == "ron") curve = RON;
+
             if (word == "group_p" || word == "group_n") begin
                 if (count != 3) $fatal(1, "%s:%0d: %s needs a group and a capacitance", path, line_number, word);
                 side = (word == "group_p") ? P : N;
@@ -161,16 +178,22 @@ module sar_adc_model (
                 if (seen_group[side][group]) $fatal(1, "%s:%0d: %s %0d given twice", path, line_number, word, group);
                 group_c[side][group] = second;
                 seen_group[side][group] = 1;
+            end else if (history >= 0 && word.substr(0, 6) == "offset_") begin
+                if (count != 3) $fatal(1, "%s:%0d: %s needs a decision and an offset", path, line_number, word);
+                decision = decision_of(path, line_number, first);
+                if (seen_offset[history][decision - 1])
+                    $fatal(1, "%s:%0d: %s %0d given twice", path, line_number, word, decision);
+                offset[history][decision - 1] = second;
+                seen_offset[history][decision - 1] = 1;
+            end else if (history >= 0) begin
+                if (count != 4) $fatal(1, "%s:%0d: %s needs a decision, an overdrive and a time", path, line_number,
+                                       word);
+                decision = decision_of(path, line_number, first);
+                if (second <= 0.0) $fatal(1, "%s:%0d: decision overdrive must be positive", path, line_number);
+                add_point(path, line_number, DECISION + history * DECISIONS + decision - 1, $ln(second), third);
             end else if (curve >= 0) begin
                 if (count != 3) $fatal(1, "%s:%0d: %s needs two numbers", path, line_number, word);
-                if (table_size[curve] == MAX_POINTS) $fatal(1, "%s:%0d: too many %s points", path, line_number, word);
-                if (curve == DECISION) begin
-                    if (first <= 0.0) $fatal(1, "%s:%0d: decision overdrive must be positive", path, line_number);
-                    first = $ln(first);
-                end
-                table_x[curve][table_size[curve]] = first;
-                table_y[curve][table_size[curve]] = second;
-                table_size[curve]++;
+                add_point(path, line_number, curve, first, second);
             end else begin
                 if (count != 2) $fatal(1, "%s:%0d: %s needs one number", path, line_number, word);
                 if (word == "vdd") set_scalar(path, line_number, word, vdd, seen_vdd, first);
@@ -196,6 +219,10 @@ module sar_adc_model (
             for (group = 0; group < 7; group++)
                 if (!seen_group[side][group]) $fatal(1, "%s: no group_%s %0d", path, side == P ? "p" : "n", group);
         end
+        for (history = LOW; history <= HIGH; history++)
+            for (decision = 0; decision < DECISIONS; decision++)
+                if (!seen_offset[history][decision])
+                    $fatal(1, "%s: no offset_after_%0s %0d", path, history == HIGH ? "high" : "low", decision + 1);
         for (curve = 0; curve < CURVES; curve++) begin
             if (table_size[curve] < 2) $fatal(1, "%s: fewer than two %s points", path, curve_name(curve));
             sort_table(path, curve);
@@ -210,6 +237,14 @@ module sar_adc_model (
         seed = $rtoi(seed_value);
         loaded = 1;
         update_top();
+    endtask
+
+    task automatic add_point(input string path, input int line_number, input int curve, input real x, input real y);
+        if (table_size[curve] == MAX_POINTS)
+            $fatal(1, "%s:%0d: too many %s points", path, line_number, curve_name(curve));
+        table_x[curve][table_size[curve]] = x;
+        table_y[curve][table_size[curve]] = y;
+        table_size[curve]++;
     endtask
 
     task automatic sort_table(input string path, input int curve);
@@ -301,7 +336,10 @@ module sar_adc_model (
     end
 
     // The last step is cut short at the hold edge, which seldom falls on the 50 ps grid.
-    always @(negedge SAMPLE) if (loaded) track($realtime - last_step);
+    always @(negedge SAMPLE) begin
+        if (loaded) track($realtime - last_step);
+        decision_index = 0;
+    end
 
     // comparator
     always @(posedge CLK) begin
@@ -309,22 +347,29 @@ module sar_adc_model (
         last_rise = $realtime;
     end
 
-    // A decision that is not done within the CLKC high time leaves the latch at its previous DEC.
+    // The latch still holds the previous decision, which selects the offset and the time table. Only a decision
+    // against it has a time, and one that is not done within the CLKC high time leaves DEC where it was.
     always @(posedge CLKC) begin : comparator
         real vcm;
         real low_phase_ns;
+        int  history;
         if (!loaded) $fatal(1, "comparator clocked before read_parameters");
+        decision_index++;
+        if (decision_index > DECISIONS) $fatal(1, "decision %0d after the hold edge", decision_index);
+        history = DEC ? HIGH : LOW;
         vcm = (top_p + top_n) / 2.0;
-        // the latch still holds the previous decision, which sets the comparator's history
-        overdrive = (top_p - top_n) - lookup(DEC ? OFFSET_AFTER_HIGH : OFFSET_AFTER_LOW, vcm, 0)
+        overdrive = (top_p - top_n) - offset[history][decision_index - 1]
                     + lookup(NOISE, vcm, 0) * $dist_normal(seed, 0, 1000000) * 1e-6;
-        if (overdrive == 0.0) decision_ns = 1e9;
-        else decision_ns = lookup(DECISION, $ln(overdrive < 0.0 ? -overdrive : overdrive), 1) * 1e9;
-        if (decision_ns < 0.0) decision_ns = 0.0;
-        low_phase_ns = 2.0 * last_rise - previous_rise - $realtime;
-        if (decision_ns < low_phase_ns) begin
-            #(decision_ns);
-            DEC = overdrive > 0.0;
+        if ((overdrive > 0.0) != DEC) begin
+            if (overdrive == 0.0) decision_ns = 1e9;
+            else decision_ns = lookup(DECISION + history * DECISIONS + decision_index - 1,
+                                      $ln(overdrive < 0.0 ? -overdrive : overdrive), 1) * 1e9;
+            if (decision_ns < 0.0) decision_ns = 0.0;
+            low_phase_ns = 2.0 * last_rise - previous_rise - $realtime;
+            if (decision_ns < low_phase_ns) begin
+                #(decision_ns);
+                DEC = overdrive > 0.0;
+            end
         end
     end
 

@@ -46,6 +46,14 @@ def test_offset_moves_transition_up(model_tb, tmp_path):
     assert codes_of(model_tb, tmp_path, CASES / "offset_5mv.txt", levels) == [139, 139]
 
 
+def test_offset_belongs_to_its_decision(model_tb, tmp_path):
+    # The 139 to 140 transition is taken at decision 6, where the upper level leaves +2 mV. A +5 mV trip point
+    # there calls it low and gives 139; at decision 7 the same trip point changes nothing.
+    levels = CASES / "offset_levels.txt"
+    assert codes_of(model_tb, tmp_path, CASES / "offset_decision_6.txt", levels) == [139, 139]
+    assert codes_of(model_tb, tmp_path, CASES / "offset_decision_7.txt", levels) == [140, 139]
+
+
 def test_offset_follows_the_previous_decision(model_tb, tmp_path):
     # The first decision after reset follows a low DEC. At +1 mV, a +5 mV trip point after a low decision
     # calls N higher, and every later decision then follows a high one, so the code is 127. With the two
@@ -71,10 +79,20 @@ def test_slow_decision_keeps_previous(model_tb, tmp_path):
     assert codes_of(model_tb, tmp_path, CASES / "slow_decision.txt", levels) == [133, 128]
 
 
+def test_decision_time_follows_the_previous_decision(model_tb, tmp_path):
+    # The MSB after code 133 falls from a high DEC, so a slow table after a low decision leaves it on time.
+    levels = CASES / "slow_decision_levels.txt"
+    assert codes_of(model_tb, tmp_path, CASES / "slow_after_low.txt", levels) == [133, 127]
+
+
 @pytest.mark.parametrize("parameters, message", [
     ("no_such_file.txt", "cannot open the parameter file"),
     ("unknown_keyword.txt", "unknown keyword source_ohms"),
     ("missing_group.txt", "no group_n 3"),
+    ("missing_offset.txt", "no offset_after_low 8"),
+    ("decision_nine.txt", "no decision 9"),
+    ("short_time_line.txt", "decision_after_low needs a decision, an overdrive and a time"),
+    ("single_time_point.txt", "fewer than two decision_after_high 5 points"),
 ])
 def test_bad_parameter_file_fails(model_tb, tmp_path, parameters, message):
     result, codes = convert(model_tb, tmp_path, CASES / parameters, CASES / "known_levels.txt")

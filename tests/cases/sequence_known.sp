@@ -1,0 +1,29 @@
+sequence case: stand-in tripping at +3.2 mV after a high decision and -1.2 mV after a low one
+
+* expect trip_after_high_mv 3.2000 0.03
+* expect trip_after_high_mv 603.2000 0.03
+* expect trip_after_high_mv 303.2000 0.03
+* expect trip_after_high_mv 153.2000 0.03
+* expect trip_after_high_mv 78.2000 0.03
+* expect trip_after_high_mv 40.7000 0.03
+* expect trip_after_high_mv 21.9500 0.03
+* expect trip_after_high_mv 12.5750 0.03
+* expect trip_after_low_mv -1.2000 0.03
+* expect trip_after_low_mv -601.2000 0.03
+* expect trip_after_low_mv -301.2000 0.03
+* expect trip_after_low_mv -151.2000 0.03
+* expect trip_after_low_mv -76.2000 0.03
+* expect trip_after_low_mv -38.7000 0.03
+* expect trip_after_low_mv -19.9500 0.03
+* expect trip_after_low_mv -10.5750 0.03
+.param trip_high=3.2m trip_low=-1.2m rise_ns=0.35 fall_ns=0.6 slope_ns=0.05 wrong_at=0
+.include common/sequence_signals.spice
+
+.save v(dec) v(clkc)
+
+.control
+set num_threads=1
+.endc
+
+.include ../../benches/measure/sequence.ctl
+.end
