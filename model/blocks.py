@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -67,7 +68,10 @@ def run(name, bench, folder, header, netlist, params=None):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(bench, header, netlist, params))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"block run {name}: {seconds:.1f} s of one core", flush=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:

@@ -3,7 +3,6 @@
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import blocks
@@ -92,15 +91,10 @@ def tone():
 
 
 def agreement():
-    # The ten transistor conversions need no block figure, so they run in their own folder beside the block
-    # runs: two ngspice processes for about 15 minutes instead of one for about 28 at slow.
-    environment = blocks.signoff_environment()
-    folder = Path(environment["SIGNOFF_DIR"])
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        conversion = pool.submit(blocks.run, "conversion", ROOT / "benches" / "conversion.sp", folder / "blocks",
-                                 environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
-        _, _, parameters = prepare()
-        log = conversion.result()
+    # one ngspice process at a time, as signoff counts one slot for this bench
+    environment, folder, parameters = prepare()
+    log = blocks.run("conversion", ROOT / "benches" / "conversion.sp", folder / "blocks",
+                     environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
     rows = transistor_conversions(log)
 
     # the same levels, code centres, in the transistor bench's order and timing

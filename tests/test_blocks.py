@@ -161,7 +161,7 @@ def test_sequence_bench_times_follow_the_stand_in():
     for (decision, history), points in times.items():
         base = 0.6 if history == "high" else 0.35
         assert len(points) >= 2
-        assert max(overdrive for overdrive, _ in points) == pytest.approx(0.03 if decision <= 2 else
+        assert max(overdrive for overdrive, _ in points) == pytest.approx(0.03 if decision <= 3 else
                                                                           min(0.012, 0.54 / 2 ** (decision - 1)))
         for overdrive, time in points:
             assert time == pytest.approx((base + 0.05 * overdrive * 1e3) * 1e-9, abs=5e-12)

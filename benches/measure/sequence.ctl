@@ -29,10 +29,10 @@ foreach decision 1 2 3 4 5 6 7 8
   let tstop = tread + 0.1e-9
   let step = reference/2^($decision - 1)*($decision gt 1)
 
-* Decision k starts from the trip of decision k-1, and decision 2 gets a wider bracket because decision 1 has
-* no step and the real step of decision 1 differs from its nominal value by several millivolts. The bracket
-* stays within 0.45 of the step, so decision k-1 keeps its sign at both ends.
-  let width = 0.012 + 0.018*($decision le 2)
+* Decision k starts from the trip of decision k-1. Decisions 2 and 3 get a wider bracket, because the real
+* steps of decisions 1 and 2 differ from their nominal values by several millivolts and decision 2 follows the
+* largest kick. The bracket stays within 0.45 of the step, so decision k-1 keeps its sign at both ends.
+  let width = 0.012 + 0.018*($decision le 3)
   let narrow = 0.45*step
   if $decision gt 1 and narrow lt width
     let width = narrow
@@ -54,6 +54,7 @@ foreach decision 1 2 3 4 5 6 7 8
     let seen_low = 0
     let bisecting = 1
     let searching = 1
+    let shifts = 0
 
 * Halving, which must see both decisions, then one trial at the bracket's half-width on the side where
 * DEC moves, the largest overdrive of the time table.
@@ -133,10 +134,20 @@ foreach decision 1 2 3 4 5 6 7 8
         end
         let bisecting = hi - lo ge resolution
         let searching = failed eq 0
+
+* A trip beyond the bracket moves it by its own width, twice at most.
         if failed eq 0 and bisecting eq 0 and (seen_high eq 0 or seen_low eq 0)
-          echo "decision $decision after $prior: one decision over the whole bracket, so no trip point"
-          let failed = 1
-          let searching = 0
+          if shifts lt 2
+            let shifts = shifts + 1
+            let centre = centre + 2*width*((seen_high eq 0) - (seen_low eq 0))
+            let lo = centre - width
+            let hi = centre + width
+            let bisecting = 1
+          else
+            echo "decision $decision after $prior: one decision over three brackets, so no trip point"
+            let failed = 1
+            let searching = 0
+          end
         end
       end
       let failures = failures + failed

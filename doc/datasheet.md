@@ -138,19 +138,29 @@ command bench (model/model_bench.py) on the same netlists as the other benches:
 
 | Parameter | Block run |
 |---|---|
-| Comparator offset at Vcm 0.6, 0.15, 0.075 and 0.005 V, after a high and after a low previous decision, interpolated between | offset search at each common mode within one mismatch sample, every trial following a first decision of that sign (benches/offset_history.sp) |
-| Input-referred noise at Vcm 0.6 and 0.15 V, drawn from a fixed seed | noise bench, a .noise estimate (benches/noise.sp) |
-| Decision time against overdrive, 0.1 to 100 mV beyond the offset, slower direction | benches/decision_table.sp at Vcm 0.6 V, where the decision time row is judged |
+| Comparator offset of each decision, after a high and after a low previous decision | trip search of each decision on floating plates, after the previous decision's own residue and common mode (benches/sequence.sp) |
+| Decision time against overdrive of each decision, after a high and after a low previous decision | the trials of the same search, timed from the comparator clock to DEC |
+| Input-referred noise at Vcm 0.6, 0.15, 0.075 and 0.005 V, drawn from a fixed seed | noise bench, a .noise estimate (benches/noise.sp) |
 | Each bottom-plate group's capacitance, both sides | charge into each held top plate as each group steps (benches/units.sp) |
-| Top-plate parasitic a side, switch channel charge included | cdac bench |
-| Switch on-resistance against input voltage, late in tracking after a hold | switch bench |
+| Top-plate parasitic a side, switch channel charge included | the cdac bench's measurement from a charged boot capacitor (benches/parasitic.sp) |
+| Switch on-resistance against input voltage, late in tracking after a hold | the switch bench's on-resistance measurement alone (benches/ron.sp) |
+
+In a monotonic SAR a residue near zero at decision k follows a residue of one whole step at decision k-1, taken at
+the higher common mode before that step. The sequence bench therefore samples, for each decision k from 1 to 8,
+the plates at decision k-1's common mode (VREF/2^(k-1)) with one step of either sign beyond the searched residue,
+lets decision k-1 decide, grounds group 8-k on the higher side at the converter's clock edge, and reads decision k
+one cycle later. Every trial checks that decision k-1 came out with its intended sign. Decision 1 follows the
+previous conversion's last decision by four and a half cycles of reset and a fresh sample, so its prior is the
+latch's starting state. The trip is a source difference, and the model's offset is that trip less the model's own
+step (VREF times the group's capacitance over the array's total, from the units and parasitic runs), so that the
+model trips at the same input as the transistors. The decision time table of each decision holds every trial in
+which DEC moved, against its distance from the trip, and one trial at the bracket's half-width. A decision with
+the latch's own sign needs no time, because DEC does not move.
 
 The model tracks each input through the on-resistance table and the 100 ohm source onto the array for the 25 ns
 of SAMPLE, holds, shares charge on the arrays as the logic grounds groups, and decides at each comparator clock
-with the offset and noise of the common mode at that moment. The offset is taken after a decision of the same sign
-as the one the latch still holds, because in a conversion the comparator always decides one cycle after its last
-decision, and a search that starts every trial from reset put the model 2 LSB from the transistors at fast. A
-decision slower than the low phase leaves the previous DEC. The DAC steps settle at once in the model, since the
+with the offset and decision time of that decision's index and the DEC that the latch still holds, and the noise
+of the top plates' common mode. A decision slower than the low phase leaves the previous DEC. The DAC steps settle at once in the model, since the
 dac_settle bench leaves at most 0.03 LSB 3 ns after the MSB step, and the transistor conversions at slow, where the
 routed logic leaves the DAC about 2.3 ns, are exact.
 
