@@ -58,6 +58,8 @@ def inline(path, cells, root):
 
 def deck(bench, header, netlist, params=None, cells=CELLS, root=ROOT):
     """A bench deck ready for ngspice: title, the corner's header and cells, parameters, the bench."""
+    # Kit cells supplied in the netlist come before the kit library that the bench includes, and ngspice keeps
+    # the first definition of a subcircuit, so the library's copies are ignored with a warning.
     lines = inline(Path(bench), cells, root)
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join(lines[:1] + [f".include {header}", f".include {netlist}"] + extra + lines[1:]) + "\n"
