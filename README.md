@@ -47,15 +47,15 @@ core because signoff simulates a drawn cell's extraction in every bench. The dra
 (signoff/comparator_core.toml and signoff/cutoff_timer.toml) add DRC, LVS, a planted layout fault and a row on each
 cell alone, and both end SIGNOFF PASS.
 
-Run times under `signoff run`, with every core busy: a model_sndr sample takes about 6.5 minutes of one core
-(offset_history 65 s, the cdac bench 2 minutes, the switch bench 3 minutes, the model 12 s), a model_agreement
-run about 16 minutes (its transistor conversions 9 minutes), logic_flow about a minute, and logic_bench and
-logic_reset a few seconds. On one idle core a conversion takes 3.3 minutes, track 5.3, power 2.4 and switch 1.9, an
+Run times under `signoff run`, with every core busy: a model_agreement run about 16 minutes (its transistor
+conversions 9 minutes), logic_flow about a minute, and logic_bench and logic_reset a few seconds. On one idle core a conversion takes 3.3 minutes, track 5.3, power 2.4 and switch 1.9, an
 offset_shift sample about 11 s and a decision sample about 4 s. The planted DAC fault reruns model_sndr at nine
 points. The whole of `.ci/run` on a clean clone of commit 1f859d3 took 65 minutes on 8 cores (`make test` 3893 s, of
 which the spec rows took 35 minutes and the faults 29), with `make tone` sharing the machine for its first 35
 minutes. That is over the 30 minutes CI aims at, mostly because of the model benches and the DAC fault's nine model
-runs.
+runs. A model_sndr sample then took about 6.5 minutes of one core. Since its block runs simulate only what the model
+reads, it takes about 2.5 minutes (`signoff sim` at tt and slow, two runs at a time): the sequence bench 106 s, the
+parasitic and on-resistance decks 17 to 19 s together, noise at four common modes and the unit weights 5 s.
 
 Those times were read on one machine. On a later machine of the same size a conversion at tt took 9.7 minutes under
 signoff sim with the machine nearly idle, and the clean-clone CI run on commit 6ff68fa took 121 minutes (`make test`

@@ -223,9 +223,11 @@ The schematics (comparator_core_schematic.png, cutoff_timer_schematic.png, compa
 
 At slow the comparator decides a falling input 1 mV beyond its offset in about 2.5 ns at every common mode, but a
 rising one after a 50 mV opposite decision takes 3.63 ns at Vcm 0.3 V and does not come within the low phase at
-0.15 V and below (nominal device). The decision time row is specified at 0.6 V, where it is met. In a conversion
-the decision before a small residue is itself a small one, and the transistor runs at slow show no code error from
-it.
+0.15 V and below (nominal device). The decision time row is specified at 0.6 V, where it is met. In a conversion a
+residue near zero follows a whole step of the previous decision, so the model takes each decision's trip and time
+from that sequence. At slow the trials that still moved DEC within the low phase lay 15 to 25 uV from the trip and
+took 3.4 to 3.8 ns, and decision 2, after the 600 mV step of decision 1, trips at -11.8 mV after a high and +8.1 mV
+after a low decision (nominal device, extracted comparator).
 
 ## Open rows
 

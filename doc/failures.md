@@ -26,6 +26,14 @@ to 20/0.75.
 **Decision bench failed in one direction.** The NAND latch loaded OUTP and OUTN differently depending on the value
 it held, which showed as more than 1 mV of hysteresis. A buf_1 on each latch input now gives equal loads.
 
+**Both latch inputs low near balance, not fixed yet.** Close to its trip the core's outputs fall together before
+they part, to about 0.72 V 1.5 ns after the clock at tt (the sequence bench's deck, decision 3 after a low decision,
+50 uV below its trip), so both buffers drive the NAND latch low and DEC goes high until the core resolves. A
+decision that lowers DEC therefore waits for the core (3.0 ns at 15 uV from the trip at tt), a decision that raises
+it shows after about 1.5 ns whatever its overdrive, and a low decision that resolves after the clock edge is read
+as high. The model's figures come from DEC as the logic samples it, so they carry this. The fix belongs in the latch
+inputs, whose thresholds the common-mode fall of OUTP and OUTN must not reach.
+
 **Larger tail traded offset for speed.** A 12 um tail gave 2.2 ns decisions at slow but 9.6 mV offset sigma at Vcm
 0.15, because the cut came later relative to peak gain. We kept 6 um (2.5 ns).
 
@@ -262,6 +270,11 @@ meas reads must be in .save.
 after the next analysis. The decks pass parameters in through .csparam, compare with gt and lt, and carry values in
 set variables across analyses.
 
+**Repeat counts read when the control block is parsed.** In the sequence bench's first cut `repeat $&count` over a
+count made during the run repeated once, with an error about a missing vector, so each decision's time table
+kept one trial. Loops over run-time counts are while loops, and a vector that must outlive the next analysis is
+made in the const plot.
+
 **.save empties .noise.** The noise bench runs `delete all` before its .noise analysis.
 
 **Two signoff sim runs at once collided.** They share one output folder per bench, so parallel runs need their own
@@ -321,6 +334,15 @@ gave 45.5 dB on the 64 conversions of the transistor tone record at slow, where 
 the strong opposite decision of the bench does not occur there. The model takes the table at 0.6 V, where the
 decision time row is judged (48.0 dB on the same 64 conversions, 48.1 dB on 1024). The weakness stays in the
 datasheet.
+
+**Comparator figures from a sequence that no conversion has.** The offset history and decision table benches put a
+50 mV decision at the same common mode before the searched one, on inputs driven through 100 ohm, and the model
+took its table at 0.6 V on the argument that a small residue follows a small one. In a monotonic SAR it is the
+other way round: a residue near zero at decision k follows one whole step at decision k-1, at the common mode
+before that step. The sequence bench now searches each decision's trip on floating plates after decision k-1's own
+step and common mode, and the model looks offset and time up by decision and the latch's DEC. Decision 2 moves
+most, to -3.9 and -1.8 mV after a high and a low decision at tt and to -11.8 and +8.1 mV at slow, while decisions
+3 to 8 stay within 1.7 mV of decision 1. model_sndr, nominal, gave 48.24 dB at tt and 47.99 dB at slow.
 
 **Model bench stopped on an empty seed.** signoff sets SIGNOFF_SEED to an empty string for a row without mismatch
 samples, so model_agreement wrote `seed` with no number and the model refused the file. An empty seed now means
