@@ -35,8 +35,8 @@ VIN srcn 0 {common - (prior*step + residue)/2}
 .save v(dec) v(clkc)
 
 * options
-* Steps are limited by truncation error rather than by a fixed step, tightened so that trip points agree with
-* 5 ps steps to about 0.1 mV at a tenth of the run time.
+* The trials run with steps of up to 200 ps and a tighter truncation-error limit instead of 10 ps steps. At tt
+* the trip of decision 2 then moves by less than 0.2 mV from a 5 ps run, and a trial takes a quarter of the time.
 .options trtol=0.5
 
 * control
