@@ -342,7 +342,7 @@ other way round: a residue near zero at decision k follows one whole step at dec
 before that step. The sequence bench now searches each decision's trip on floating plates after decision k-1's own
 step and common mode, and the model looks offset and time up by decision and the latch's DEC. Decision 2 moves
 most, to -3.9 and -1.8 mV after a high and a low decision at tt and to -11.8 and +8.1 mV at slow, while decisions
-3 to 8 stay within 1.7 mV of decision 1. model_sndr, nominal, gave 48.24 dB at tt and 47.99 dB at slow.
+3 to 8 stay within 2 mV of decision 1. model_sndr, nominal, gave 48.24 dB at tt and 47.99 dB at slow.
 
 **Model bench stopped on an empty seed.** signoff sets SIGNOFF_SEED to an empty string for a row without mismatch
 samples, so model_agreement wrote `seed` with no number and the model refused the file. An empty seed now means
