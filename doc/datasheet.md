@@ -160,9 +160,9 @@ the latch's own sign needs no time, because DEC does not move.
 The model tracks each input through the on-resistance table and the 100 ohm source onto the array for the 25 ns
 of SAMPLE, holds, shares charge on the arrays as the logic grounds groups, and decides at each comparator clock
 with the offset and decision time of that decision's index and the DEC that the latch still holds, and the noise
-of the top plates' common mode. A decision slower than the low phase leaves the previous DEC. The DAC steps settle at once in the model, since the
-dac_settle bench leaves at most 0.03 LSB 3 ns after the MSB step, and the transistor conversions at slow, where the
-routed logic leaves the DAC about 2.3 ns, are exact.
+of the top plates' common mode. A decision slower than the low phase leaves the previous DEC. The DAC steps settle
+at once in the model, since the dac_settle bench leaves at most 0.03 LSB 3 ns after the MSB step, and the
+transistor conversions at slow, where the routed logic leaves the DAC about 2.3 ns, are exact.
 
 Two runs compare the model with the transistors. model_agreement converts the ten levels of the conversion bench
 both ways at each corner (table above). `make tone`, outside CI, converts 64 samples of a -1 dBFS tone at bin 31 of
@@ -226,8 +226,8 @@ rising one after a 50 mV opposite decision takes 3.63 ns at Vcm 0.3 V and does n
 0.15 V and below (nominal device). The decision time row is specified at 0.6 V, where it is met. In a conversion a
 residue near zero follows a whole step of the previous decision, so the model takes each decision's trip and time
 from that sequence. At slow the trials that still moved DEC within the low phase lay 15 to 25 uV from the trip and
-took 3.4 to 3.8 ns, and decision 2, after the 600 mV step of decision 1, trips at -11.8 mV after a high and +8.1 mV
-after a low decision (nominal device, extracted comparator).
+took 3.4 to 3.8 ns, and decision 2, after the 600 mV step of decision 1, has an offset of -11.8 mV after a high and
++8.1 mV after a low decision (nominal device, extracted comparator).
 
 ## Open rows
 
