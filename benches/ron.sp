@@ -2,6 +2,7 @@ ron bench: on-resistance of the sampling switch over the input range, taken in t
 
 * includes
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/fixtures/held_array.spice
 
 * parameters
 * clock period, 120 MHz
@@ -18,8 +19,6 @@ ron bench: on-resistance of the sampling switch over the input range, taken in t
 .param i_test=100u
 * logic and input edge time
 .param t_edge=100p
-* on-resistance of one unit driver, divided among a group's drivers
-.param runit=10k
 .func track(k) {t_track + (k - 1)*period}
 
 * supplies
@@ -71,15 +70,8 @@ ITEST ron_sink 0 pulse(0 {i_test} {t_track + 12n} {t_edge} {t_edge} {12.5n} {per
 * device under test
 XRON ron_in ron_top sample boost vdd vss sample_switch
 
-* load, the array with every bottom plate at VREF through its group's drivers
-RB6 vref b6 {runit/64}
-RB5 vref b5 {runit/32}
-RB4 vref b4 {runit/16}
-RB3 vref b3 {runit/8}
-RB2 vref b2 {runit/4}
-RB1 vref b1 {runit/2}
-RB0 vref b0 {runit}
-XARRAY ron_top b6 b5 b4 b3 b2 b1 b0 cdac
+* load, the array with every bottom plate held at VREF
+XHELD ron_top vref held_array
 
 * stop time for the control block
 .csparam t_stop={track(levels) + period}

@@ -2,7 +2,7 @@
 
 * includes
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/cells/dac_side.spice
+.include $ROOT/benches/fixtures/held_array.spice
 
 * options
 * A default reltol of 1e-3 would leave about 1 mV of numerical error on the top plates.
@@ -31,7 +31,6 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VREFSRC vref_source 0 {vref}
 RVREF vref_source vref 2
-VLOW low 0 0
 
 * differential tone behind 100 ohm
 VINP inp_source 0 sin({vcm} {amplitude} {tone} 0 0 30)
@@ -53,9 +52,9 @@ CWIREBOOST boost vss 30f
 XSWITCHP vinp topp sample boost vdd vss sample_switch
 XSWITCHN vinn topn sample boost vdd vss sample_switch
 
-* loads, both arrays with their drivers and bottom plates at VREF, comparator input in reset
-XSIDEP topp low low low low low low low vref vss dac_side
-XSIDEN topn low low low low low low low vref vss dac_side
+* loads, both arrays with every bottom plate held at VREF, comparator input in reset
+XHELDP topp vref held_array
+XHELDN topn vref held_array
 XCOMPARATOR vss vss topp topn outp outn vdd vss comparator_core
 
 * empty boot capacitors
