@@ -1,60 +1,19 @@
-decision case: stand-in tripping at -3.2 mV, rising 0.6 ns and falling 0.35 ns after the clock
+decision case: floating trip -3.2 mV, rising 0.6 ns and falling 0.35 ns; driven trip +1.5 mV, 0.5 and 0.25 ns
 
 * expect offset_mv -3.2 0.02
+* expect offset_driven_mv 1.5 0.02
 * expect decision_ns 0.6 0.01
 * expect decision_ns 0.35 0.01
+* expect decision_driven_ns 0.25 0.01
+* expect decision_driven_ns 0.5 0.01
 
-* parameters
-.param vdd=1.8 vcm=0.6
-.param tclk=8.333n tfirst=1n
-.param vid=0
-.param vida=0 vidb=0
-.param timed=0
-.param trip=-3.2m tup=0.6n tdown=0.35n
-
-* clock, crossing half 50 ps after each edge
-VCK clkc 0 PULSE(0 {vdd} {tfirst} 100p 100p {tclk/2-100p} {tclk})
-
-* inputs, changed in the first reset phase
-.param tchg={tfirst+0.75*tclk}
-.param va={(1-timed)*vid+timed*vida} vb={(1-timed)*vid+timed*vidb}
-VIP inp 0 PWL(0 {vcm+va/2} {tchg} {vcm+va/2} {tchg+100p} {vcm+vb/2})
-VIN inn 0 PWL(0 {vcm-va/2} {tchg} {vcm-va/2} {tchg+100p} {vcm-vb/2})
-
-* input pair stand-in, gate falling at 0.1 V/ns
-.model pch pmos level=54 version=4.8 vth0=-0.45
-.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
-msky130_fd_pr__pfet_01v8_lvt d g s b pch w=10u l=10u
-.ends
-.subckt core
-VTAIL tailg 0 PULSE({vdd} 0 {tfirst+150p} 200p 200p {tclk/2} {tclk})
-VS src 0 {vdd}
-VG gate 0 PWL(0 {vdd} 20n {vdd-2})
-xminp 0 gate src src sky130_fd_pr__pfet_01v8_lvt
-.ends
-
-* latch stand-in, set tup and reset tdown after the clock crosses half
-.model strobe sw vt=0.5 vh=0 ron=1 roff=1e12
-.subckt standin clkc inp inn dec
-VSUP sup 0 {vdd}
-BCMP cmp 0 V = v(inp) - v(inn) > {trip} ? 1 : 0
-VUP up 0 PULSE(0 1 {tfirst+50p+tup-5p} 10p 10p 0.5n {tclk})
-VDN down 0 PULSE(0 1 {tfirst+50p+tdown-5p} 10p 10p 0.5n {tclk})
-BSET set 0 V = v(up)*v(cmp)
-BRST reset 0 V = v(down)*(1 - v(cmp))
-SSET sup dec set 0 strobe
-SRST dec 0 reset 0 strobe
-CDEC dec 0 100f
-RDEC dec 0 1g
-xcore core
-.ends
-xdut clkc inp inn dec standin
-
-* saved nodes
-.save v(dec) v(clkc) v(xdut.xcore.tailg)
+.param floating_trip=-3.2m driven_trip=1.5m tail_low=0
+.param tup=0.6n tdown=0.35n tupd=0.5n tdownd=0.25n
+.include common/decision_standin.spice
 
 .control
 set num_threads=1
+set driven = 1
 .endc
 
 .include ../../benches/measure/decision.ctl

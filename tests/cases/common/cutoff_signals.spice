@@ -1,6 +1,6 @@
-* cutoff case signals: second clock edge crosses half at 10.383 ns, STOP at 10.9 ns
-* The comparator's O1 difference reaches 1.8 mV at 10.9 ns, the held-open one peaks at 2 mV
-* there and humps to 5 mV at 12 ns, after its latch outputs leave reset at 11.503 ns.
+* cutoff case signals: second clock edge crosses half at 10.383 ns
+* The held-open O1 difference is 1.8 mV at 10.9 ns, peaks at 2 mV at 11.2 ns and humps to 5 mV at 12 ns, after
+* its latch outputs leave reset at 11.503 ns. The comparator's difference reaches 2.4 mV at 10.9 ns and stays.
 
 .param vdd=1.8 vcm=0.6
 .param tclk=8.333n tfirst=2n
@@ -11,11 +11,11 @@
 VCK clka 0 PULSE(0 {vdd} {tfirst} 100p 100p {tclk/2-100p} {tclk})
 
 .subckt cutcore
-VO1P o1p 0 PWL(0 0.3 10.4n 0.3 10.9n 0.3018 12n 0.3018)
+VO1P o1p 0 PWL(0 0.3 10.4n 0.3 10.9n 0.3024 12n 0.3024)
 VO1N o1n 0 0.3
 .ends
 .subckt opencore
-VO1P o1p 0 PWL(0 0.3 10.4n 0.3 10.9n 0.302 11.4n 0.301 12n 0.305)
+VO1P o1p 0 PWL(0 0.3 10.4n 0.3 10.9n 0.3018 11.2n 0.302 11.5n 0.3015 12n 0.305)
 VO1N o1n 0 0.3
 .ends
 .subckt cutstandin
