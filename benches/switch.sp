@@ -3,6 +3,7 @@
 * includes
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/dac_side.spice
+.include $ROOT/build/xschem/comparator.spice
 
 * parameters
 * clock period, 120 MHz
@@ -84,6 +85,19 @@ XSTEP step_in step_top sample boost vdd vss sample_switch
 * loads, arrays with their bottom plates at VREF
 XSIDERON ron_top low low low low low low low vref vss dac_side
 XSIDESTEP step_top low low low low low low low vref vss dac_side
+
+* comparator on both plates, clocked as in the converter: CLKC = CMP_EN and not CLK, evaluating in the
+* low phases of cycles 3 to 10
+VCLOCK clock_source 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {tclk/2 - t_edge} {tclk})
+RCLOCK clock_source clock_in 100
+VCMPEN cmp_en_source 0 pulse(0 {vdd} {t_track + t_sample} {t_edge} {t_edge} {8*tclk - t_edge} {period})
+RCMPEN cmp_en_source cmp_en_in 100
+XCLOCKBUF clock_in vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
+XCMPENBUF cmp_en_in vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+XCLOCKGATE clock cmp_en vss vss vdd vdd clkc sky130_fd_sc_hd__and2b_1
+CWIRECLKC clkc vss 10f
+XCMP clkc step_top ron_top dec vdd vss comparator
+XDECBUF dec vss vss vdd vdd decision sky130_fd_sc_hd__buf_1
 
 * stop times for the control block, the step conversions and the whole staircase
 .csparam t_steps={track(4)}
