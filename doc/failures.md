@@ -139,15 +139,58 @@ later at slow than at tt, while the timer slowed only 1.85 times, so a cut early
 latch too little O1 at slow. A starving pair that sets most of the delay follows its square law at slow, which widens
 the timer's spread to about 2, and a wider kick restores the latch's drive at slow.
 
+**Cut-off timing row could not fail.** The row divided the comparator's own O1 difference at STOP by the held-open
+variant's peak. At STOP that difference already carries the kick through the kick capacitors and the start of the
+latch, so the row read 2.0 to 3.7 and a cut 0.3 ns late would still have read above 1. The figure is now the
+held-open variant's O1 difference at the moment of the cut (STOP's half swing in the comparator) over its own largest
+difference before its latch outputs fall below 0.9 VDD. Both variants are the same circuit until STOP moves, so the
+figure is at most 1. A cut that comes after either latch has left reset prints no figure, and the comparator's own
+ratio is printed beside it as cut_over_open_peak. With `signoff sim signoff/wimsar.toml cutoff --samples 0` on the
+extracted cells:
+
+| Corner | Vcm 0.6 V | 0.15 V | 0.075 V | 0.005 V |
+|---|---|---|---|---|
+| tt | 0.995 | 0.978 | 0.972 | 0.965 |
+| slow | 0.958 | 0.971 | 0.971 | 0.973 |
+| fast | 0.901 | 0.884 | 0.879 | 0.871 |
+
+The comparator's own ratio reads 2.01 to 3.80 on the same runs. At slow and Vcm 0.6 V the held-open difference at the
+cut is 3.32 mV against a peak of 3.46 mV at 1.58 ns after the edge. The 7.2 mV it reaches later comes at 2.38 ns,
+after its latch outputs left reset at 2.09 ns, so it is latch kickback and not preamplifier gain. The row misses at
+fast and Vcm 0.15 V and below, where STOP comes 0.09 ns after the held-open peak (0.45 against 0.36 ns), while at
+slow it comes 0.07 to 0.17 ns before it.
+
 ## Sampling switch and DAC
 
 **Slower switch gate edges broke the hold.** Gate-drive inverters at L = 0.6 um cut the channel charge from 59.7 to
 42 fF at fast, but at slow the switch was still partly on when the input moved 1 ns after the hold edge, and the
 top plate fell from 1.2 to 0.21 V. We went back to L = 0.15 um.
 
-**Comparator load showed up as droop.** With comparator_core held in reset as the switch load, the top plate drifted
-6 mV at slow, but only once the top plates had left the rails after a partial hold. The switch bench now loads the
-switch with the arrays alone, and the drift is not explained yet.
+**Comparator load showed up as droop, explained.** With comparator_core held in reset as the switch load, the top
+plate drifted 6 mV at slow, but only once the top plates had left the rails after a partial hold, and the comparator
+was taken off the switch bench. We rebuilt that first-cut bench at slow (the plain lvt transmission gate, its gate
+inverters at L = 0.6 um, the first-cut comparator_core held in reset on both plates) and read each plate from 13 to
+88 ns, 2 ns after the inputs swap ends. The high plate collapsed to 0.14 V through the switch that was still on, and
+then rose 4.02 mV without the comparator and 3.98 mV with it, nearly all of it in the first 7 ns. With the inverters
+back at L = 0.15 um both plates moved less than 0.1 uV, with or without the comparator. The drift was the tail of the
+switch turning off late, and the comparator only happened to be on the bench.
+
+The switch bench now loads both plates with the full comparator, clocked as in the converter (CLKC from CMP_EN and
+CLK through the kit's and2b, evaluating in cycles 3 to 10 of the three step conversions). At slow the droop over the
+75 ns window reads 0.023 mV on the high plate and 0.032 mV on the low one (0.0025 and 0.0035 LSB). We checked the
+other suspects on the same bench, run to the end of the second step conversion:
+
+| Load on the plates | First hold (step plate, other plate) | Drift (mV) | Second hold | Drift (mV) |
+|---|---|---|---|---|
+| arrays only | 1.2 V, 0 V | 0.000 | 0 V, 0.05 V | 0.000 |
+| comparator held in reset | 1.2 V, 0 V | -0.020 | 0 V, 0.05 V | -0.002 |
+| comparator clocked | 1.2 V, 0 V | 0.023 | 0 V, 0.05 V | 0.032 |
+| comparator held in reset | 0.6 V, 0.6 V | -0.004 | 0 V, 0.05 V | -0.022 |
+| comparator clocked | 0.6 V, 0.6 V | -0.026 | 0 V, 0.05 V | 0.023 |
+
+The evaluation kick (a few mV at each evaluation) returns when the comparator resets, so it leaves no charge behind.
+The kit's device models have gate current turned off (igcmod = 0, igbmod = 0), so gate leakage cannot appear in
+simulation at all. Junction and channel leakage of the open switch is what the arrays-only row holds.
 
 **Plain gate could not track a near-Nyquist tone.** The 16/6 um lvt transmission gate measured 117 ohm at 0 V,
 1906 ohm near 0.85 V and 506 ohm at 1.2 V at slow, which limits a 4.84 MHz tone to about 33 dB. Widening it turned
@@ -282,6 +325,13 @@ back onto O1 while it resolved (7 mV for a 1 mV input at tt and Vcm 0.6, against
 which no cut could reach. The cutoff bench now reads each variant's O1 difference only before that variant's latch
 outputs fall below 0.9 VDD. The cases cutoff_known and cutoff_latch_first hold it.
 
+
+**Offset search pulled toward the latch's earlier level.** The floating-plate offset search first read DEC at the end
+of each evaluation. Close to the trip point a decision can take the whole evaluation phase, and one still under way
+left DEC at the level it held before, so the search placed the trip point on that side. With no mismatch at slow the
+decision bench then read 3.11 ns rising and 2.75 ns falling, 1 mV either side of that trip point. The search now reads
+the sign of the comparator's latch outputs (OUTP against OUTN) 0.2 ns before the clock falls, and counts a trial in
+which neither output has left reset as failed. The same run then reads 2.84 and 2.91 ns.
 
 **model_agreement past its time-out.** In the clean-clone CI run on commit 6ff68fa, on a machine about three times
 slower a core than the one that had timed the benches, model_agreement took 28 minutes at slow (block runs 14, the
