@@ -88,14 +88,9 @@ XSIDESTEP step_top low low low low low low low vref vss dac_side
 
 * comparator on both plates, clocked as in the converter: CLKC = CMP_EN and not CLK, evaluating in the
 * low phases of cycles 3 to 10
-* It evaluates in the three step conversions only. Clocked through the resistance staircase as well, it made
-* the run five times longer at slow for no figure that reads it.
 VCLOCK clock_source 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {tclk/2 - t_edge} {tclk})
 RCLOCK clock_source clock_in 100
-VCMPEN cmp_en_source 0 pwl(0 0
-+ {hold(1)} 0 {hold(1) + t_edge} {vdd} {hold(1) + 8*tclk} {vdd} {hold(1) + 8*tclk + t_edge} 0
-+ {hold(2)} 0 {hold(2) + t_edge} {vdd} {hold(2) + 8*tclk} {vdd} {hold(2) + 8*tclk + t_edge} 0
-+ {hold(3)} 0 {hold(3) + t_edge} {vdd} {hold(3) + 8*tclk} {vdd} {hold(3) + 8*tclk + t_edge} 0)
+VCMPEN cmp_en_source 0 pulse(0 {vdd} {t_track + t_sample} {t_edge} {t_edge} {8*tclk - t_edge} {period})
 RCMPEN cmp_en_source cmp_en_in 100
 XCLOCKBUF clock_in vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
 XCMPENBUF cmp_en_in vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2

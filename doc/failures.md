@@ -176,7 +176,7 @@ back at L = 0.15 um both plates moved less than 0.1 uV, with or without the comp
 switch turning off late, and the comparator only happened to be on the bench.
 
 The switch bench now loads both plates with the full comparator, clocked as in the converter (CLKC from CMP_EN and
-CLK through the kit's and2b, evaluating in cycles 3 to 10 of the three step conversions). At slow the droop over the
+CLK through the kit's and2b, evaluating in cycles 3 to 10 of every conversion). At slow the droop over the
 75 ns window reads 0.023 mV on the high plate and 0.032 mV on the low one (0.0025 and 0.0035 LSB). We checked the
 other suspects on the same bench, run to the end of the second step conversion:
 
