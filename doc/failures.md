@@ -139,6 +139,18 @@ later at slow than at tt, while the timer slowed only 1.85 times, so a cut early
 latch too little O1 at slow. A starving pair that sets most of the delay follows its square law at slow, which widens
 the timer's spread to about 2, and a wider kick restores the latch's drive at slow.
 
+**Decision time over 3 ns on floating plates.** The comparator benches drove each input through 100 ohm onto 4 pF,
+which restores the evaluation kick within about 0.4 ns, while in the converter the top plates float. The offset,
+decision and offset_shift benches now sample the input through sample_switch onto the two arrays, hold, and evaluate
+half a cycle later, as in the converter. The offset and decision benches then close the switch again in the same
+transient and evaluate twice more, and a second search on that driven evaluation runs in step with the first, so each
+run also prints the driven figure (offset_driven_mv, decision_driven_ns). The floating evaluation always comes first
+after the reset. With `decision --corner slow --samples 30` on the extracted cells the decision time 1 mV beyond each
+sample's offset is 2.76 to 3.12 ns on floating plates, and three of the 60 values are over the 3 ns limit (3.122 and
+3.045 ns for sample 5, 3.010 ns for sample 20). The driven decisions of the same runs read 2.74 to 3.10 ns, and the
+floating one is 0.02 to 0.04 ns slower than the driven one in the same direction of each sample. Both searches find
+the same offsets at slow within 0.09 mV. The row is open.
+
 **Cut-off timing row could not fail.** The row divided the comparator's own O1 difference at STOP by the held-open
 variant's peak. At STOP that difference already carries the kick through the kick capacitors and the start of the
 latch, so the row read 2.0 to 3.7 and a cut 0.3 ns late would still have read above 1. The figure is now the
@@ -159,6 +171,23 @@ cut is 3.32 mV against a peak of 3.46 mV at 1.58 ns after the edge. The 7.2 mV i
 after its latch outputs left reset at 2.09 ns, so it is latch kickback and not preamplifier gain. The row misses at
 fast and Vcm 0.15 V and below, where STOP comes 0.09 ns after the held-open peak (0.45 against 0.36 ns), while at
 slow it comes 0.07 to 0.17 ns before it.
+
+We tried to bring STOP forward at fast by lowering the trip point of the timer's first inverter with a wider or
+shorter MB1N, which should gain most at fast, where the NMOS threshold is lowest. Each attempt changed xschem/cutoff_timer.sch and
+layout/cutoff_timer.tcl together and was run on the extracted cells with `cutoff --samples 0` at every corner,
+`energy --corner tt`, `noise --corner fast` and `decision --corner slow --samples 4`:
+
+| Attempt | MB1N | Cut-off timing (lowest of four Vcm) | Other rows |
+|---|---|---|---|
+| landed | 0.84/0.2 | tt 0.965, slow 0.958, fast 0.871 | ratio 0.7435 / 0.657, decision 2.974 ns (floating, worst of 4 samples) |
+| 1 | 1.26/0.2 | tt 0.974, slow 0.962, fast 0.892 | not run |
+| 2 | 1.68/0.2 | tt 0.977, slow 0.963, fast 0.900 (0.8997 at 0.005 V) | not run |
+| 3 | 1.68/0.15 | tt 0.986, slow 0.950, fast 0.926 | ratio 0.736 / 0.648, noise 0.79 / 0.99 mV at fast, decision 2.993 ns (floating, worst of 4 samples) |
+
+Attempt 3 meets the cut-off timing row at every corner and common mode and keeps the energy and noise rows, but it
+cuts 0.02 ns earlier at slow and takes the floating decision time of the same four samples from 2.974 to 2.993 ns,
+against 3 ns. It has not been run on the offset rows at 30 samples, nor through DRC and LVS, so the cells keep the
+landed timer and the row stays open.
 
 ## Sampling switch and DAC
 
