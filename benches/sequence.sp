@@ -34,11 +34,6 @@ VIN srcn 0 {common - (prior*step + residue)/2}
 * saved nodes
 .save v(dec) v(clkc)
 
-* options
-* The trials run with steps of up to 200 ps and a tighter truncation-error limit instead of 10 ps steps. At tt
-* the trip of decision 2 then moves by less than 0.2 mV from a 5 ps run, and a trial takes a quarter of the time.
-.options trtol=0.5
-
 * control
 .control
 set num_threads=1

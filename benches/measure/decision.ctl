@@ -33,7 +33,7 @@ if $searched
   alterparam vdriven = $&level
   alterparam prior = 0.006
   reset
-  tran 10p $tend
+  tran 200p $tend
 
   let clock_edge = -1
   let start = -1e3
@@ -72,7 +72,7 @@ if $searched
   alterparam vdriven = $&level
   alterparam prior = -0.006
   reset
-  tran 10p $tend
+  tran 200p $tend
 
   let clock_edge = -1
   let start = -1e3

@@ -48,7 +48,7 @@ repeat 14
   alterparam vid = $trial
   alterparam vdriven = $driven_trial
   reset
-  tran 10p $tstop
+  tran 200p $tstop
 
 * The latch outputs are read, not DEC, because a decision still under way at the read would leave DEC
 * at the level it held before and pull the trip point towards that side. One output must have left
