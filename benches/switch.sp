@@ -2,7 +2,7 @@
 
 * includes
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/cells/dac_side.spice
+.include $ROOT/benches/fixtures/held_array.spice
 .include $ROOT/build/xschem/comparator.spice
 
 * parameters
@@ -31,7 +31,6 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VREFSRC vref_source 0 {vref}
 RVREF vref_source vref 2
-VLOW low 0 0
 
 * SAMPLE high for three cycles, BOOST from the second
 VSAMPLE sample_source 0 pulse(0 {vdd} {t_track} {t_edge} {t_edge} {t_sample - t_edge} {period})
@@ -82,9 +81,9 @@ RSTEP step_source step_in 100
 XRON ron_in ron_top sample boost vdd vss sample_switch
 XSTEP step_in step_top sample boost vdd vss sample_switch
 
-* loads, arrays with their bottom plates at VREF
-XSIDERON ron_top low low low low low low low vref vss dac_side
-XSIDESTEP step_top low low low low low low low vref vss dac_side
+* loads, arrays with every bottom plate held at VREF
+XHELDRON ron_top vref held_array
+XHELDSTEP step_top vref held_array
 
 * comparator on both plates, clocked as in the converter: CLKC = CMP_EN and not CLK, evaluating in the
 * low phases of cycles 3 to 10
@@ -94,7 +93,7 @@ VCMPEN cmp_en_source 0 pulse(0 {vdd} {t_track + t_sample} {t_edge} {t_edge} {8*t
 RCMPEN cmp_en_source cmp_en_in 100
 XCLOCKBUF clock_in vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
 XCMPENBUF cmp_en_in vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
-XCLOCKGATE clock cmp_en vss vss vdd vdd clkc sky130_fd_sc_hd__and2b_1
+XCLOCKGATE clock cmp_en vss vss vdd vdd clkc sky130_fd_sc_hd__nor2b_1
 CWIRECLKC clkc vss 10f
 XCMP clkc step_top ron_top dec vdd vss comparator
 XDECBUF dec vss vss vdd vdd decision sky130_fd_sc_hd__buf_1
