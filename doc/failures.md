@@ -151,6 +151,16 @@ sample's offset is 2.76 to 3.12 ns on floating plates, and three of the 60 value
 floating one is 0.02 to 0.04 ns slower than the driven one in the same direction of each sample. Both searches find
 the same offsets at slow within 0.09 mV. The row is open.
 
+The offset moves more at fast. There each evaluation lifts both floating plates by about 22 mV and moves their
+difference by less than 0.1 mV (sample 1, read on the plates through the first evaluation). The common-mode lift
+still matters, because it cuts the input pair's overdrive while the preamplifier integrates. At Vcm 0.6 V over 30
+samples (`offset --corner C --samples 30`):
+
+| Corner | Floating sigma | Driven sigma | Floating mean | Driven mean | Floating less driven, each sample |
+|---|---|---|---|---|---|
+| tt | 3.97 mV | 3.94 mV | -3.72 mV | -3.52 mV | -0.47 to 0.03 mV |
+| fast | 4.39 mV | 4.03 mV | -6.72 mV | -5.21 mV | -2.93 to -0.23 mV |
+
 **Cut-off timing row could not fail.** The row divided the comparator's own O1 difference at STOP by the held-open
 variant's peak. At STOP that difference already carries the kick through the kick capacitors and the start of the
 latch, so the row read 2.0 to 3.7 and a cut 0.3 ns late would still have read above 1. The figure is now the
