@@ -152,9 +152,8 @@ floating one is 0.02 to 0.04 ns slower than the driven one in the same direction
 the same offsets at slow within 0.09 mV. The row is open.
 
 The offset moves more at fast. There each evaluation lifts both floating plates by about 22 mV and moves their
-difference by less than 0.1 mV (sample 1, read on the plates through the first evaluation). The common-mode lift
-still matters, because it cuts the input pair's overdrive while the preamplifier integrates. At Vcm 0.6 V over 30
-samples (`offset --corner C --samples 30`):
+difference by less than 0.1 mV (sample 1, read on the plates through the first evaluation). So the shift does not
+come from an unequal kick on the plates, and its cause has not been isolated yet. At Vcm 0.6 V over 30 samples (`offset --corner C --samples 30`):
 
 | Corner | Floating sigma | Driven sigma | Floating mean | Driven mean | Floating less driven, each sample |
 |---|---|---|---|---|---|
