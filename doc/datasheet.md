@@ -31,9 +31,9 @@ clock-to-output delay.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
-| VREF | supply | 1.2 V reference, supplies the DAC drivers, decoupled inside the block |
+| VREF | supply | 1.2 V reference, supplies the DAC drivers, decoupled inside the block; source impedance 10 ohm or less |
 | VINP, VINN | analog input | 0 to VREF each, common mode VREF/2 |
-| CLK | input | 120 MHz, about 10 fF (a clkbuf_1 for the comparator clock and the logic's clkbuf_16 clock root) |
+| CLK | input | 120 MHz, about 10 fF (the comparator clock gate, a nor2b_1, and the logic's clkbuf_16 clock root) |
 | RST_N | input | active low, asserted asynchronously, released on a CLK edge |
 | DATA[7:0] | output | offset binary, code = floor((VINP - VINN) / LSB) + 128, clamped to 0..255 |
 | DONE | output | high for one CLK cycle when DATA changes |
@@ -51,6 +51,7 @@ clock-to-output delay.
 | Differential full scale | | 2 VREF | | V |
 | LSB | | 9.375 | | mV |
 | Source impedance of each input (as simulated) | | 100 | | ohm |
+| Source impedance of VREF | | | 10 | ohm |
 
 ## Timing
 
@@ -63,10 +64,16 @@ A conversion takes twelve CLK cycles, and cycle n starts at rising edge n.
 | 4 to 10 | low | evaluates while CLK is low | at each edge the next group of the higher side is grounded |
 | 11 | low | reset | all back to VREF, top plates floating; DATA loads and DONE is high |
 
-The comparator clock is CMP_EN and not CLK, so the comparator evaluates in the low half of the clock and the DAC
-has the high half to settle. A decision latch holds DEC while the comparator resets. A decision that has not
+The comparator clock is CMP_EN and not CLK, made by one nor2b_1 from the CLK pin, so the comparator evaluates in
+the low half of the clock and the DAC has the high half to settle. A decision latch holds DEC while the comparator resets. A decision that has not
 settled by the end of the low phase leaves the previous DEC in the latch. That only happens when the residue is
 far below one LSB, so the code moves by one LSB at most.
+
+VREF must come from a source of 10 ohm or less. The block decouples VREF with about 20 pF, and each DAC step
+draws its charge through the unit drivers within the high phase. At slow the MSB step leaves VREF 0.18 LSB low at
+the next evaluation behind 10 ohm and 0.62 LSB low behind 20 ohm (a dac_settle copy with VREF behind each
+impedance, one side stepping, read 2.2 ns after the step), so the converter benches run with VREF behind 10 ohm and
+the VREF droop row is judged there.
 
 While RST_N is low the switches are open, the comparator is idle and every bottom plate is at VREF, so the boot
 capacitors charge. After RST_N is released, the logic synchronises it and then runs the idle cycles 3 to 11 with the
@@ -184,8 +191,10 @@ with 6.02 N + 1.76 dB.
 
 sar_logic has 33 registers and 159 cells in all on sky130_fd_sc_hd, placed and routed on a 68 x 68 um die by the
 kit's stock OpenROAD flow (flow/run.sh). One clkbuf_16 at the CLK pin clocks every register. The port constraints
-hold DACP, DACN and CMP_EN to half a cycle after the rising CLK edge, and give DEC half a cycle from its arrival
-after the falling edge. Each corner is timed on its own with the routed parasitics and a 5 % derate:
+hold DACP, DACN and CMP_EN to half a cycle after the rising CLK edge. DEC arrives half a cycle, the 3 ns decision
+limit and the comparator's set-reset latch (two nand2_1, 0.25 ns at slow) after the rising edge, which leaves it
+0.92 ns. The group that the next edge grounds and the array's return are therefore decoded a cycle ahead, so DEC
+passes one gate to each register, and the flow uses no mux2 cell. Each corner is timed on its own with the routed parasitics and a 5 % derate:
 
 | Figure (`signoff sim signoff/wimsar.toml logic_flow`) | Value |
 |---|---|
@@ -199,7 +208,9 @@ The transistor benches delay the logic's outputs in d_cosim by that slowest cloc
 (`logic_bench`) runs sar_logic against the model with ideal analog parameters over 766 conversions, at every code
 centre and 0.1 LSB either side of every code transition, and checks the codes, the SAMPLE, BOOST and CMP_EN cycles,
 each DAC step's side and DONE. The reset test (`logic_reset`) runs sar_logic alone in Icarus through reset, with a
-reset asserted in the middle of a conversion, and counts unknown outputs after each release.
+reset asserted in the middle of a conversion. It counts unknown outputs after each release and every output away
+from its reset value (all low) while RST_N is low, and a planted copy whose BOOST leaves reset high shows that the
+second count sees what the first cannot.
 
 ## Plots
 
