@@ -1,9 +1,10 @@
-parasitic bench: array capacitance and top-plate parasitic of one side, from a charged boot capacitor, for the converter model
+parasitic bench: array capacitance, top-plate parasitic of one side and its coupling to the other, from a charged boot capacitor, for the converter model
 
 * includes
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/dac_side.spice
 .include $ROOT/cells/vref_decap.spice
+.include $ROOT/build/xschem/comparator.spice
 
 * options
 .option reltol=1e-4
@@ -63,8 +64,9 @@ XSWITCHB vin_b top_b sample boost vdd 0 sample_switch
 XSIDEA top_a da6 da5 da4 da3 da2 da1 da0 vref 0 dac_side
 XSIDEB top_b low low low low low low low vref 0 dac_side
 
-* comparator input held in reset, as between decisions
-XCOMPARATOR 0 0 top_a top_b out_p out_n vdd 0 comparator_core
+* Comparator held in reset, as between decisions. The whole comparator level loads the plates, because the
+* cut-off timer's starving pair also has its gates on them (about 2 fF at tt).
+XCOMPARATOR 0 top_a top_b dec vdd 0 comparator
 
 * bare array with its top plate held, for the capacitance alone
 VHOLD hold 0 0.6

@@ -21,6 +21,8 @@ ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 DECISIONS = 8
 HISTORIES = ("high", "low")
 NOISE_COMMON_MODES = (0.6, 0.15, 0.075, 0.005)
+# common modes of decisions 2 and 8, VREF/2^k
+KICK_COMMON_MODES = (0.3, 0.0047)
 
 
 class BlockError(RuntimeError):
@@ -134,7 +136,9 @@ def parameters(printed, times, table, vdd, vref, seed):
     """The parameter file's text from the blocks' figures."""
     lines = [f"vdd {vdd}", f"vref {vref}", "source_ohm 100"]
 
-    parasitic = take(printed["parasitic"], "parasitic_ff", 1, "parasitic")[0] * 1e-15
+    # The model moves only the switched plate, so the other plate's share of the step goes in as parasitic.
+    parasitic = (take(printed["parasitic"], "parasitic_ff", 1, "parasitic")[0]
+                 + take(printed["parasitic"], "coupling_ff", 1, "parasitic")[0]) * 1e-15
     lines += [f"parasitic_p {parasitic:.6e}", f"parasitic_n {parasitic:.6e}"]
 
     groups = {}
@@ -157,6 +161,10 @@ def parameters(printed, times, table, vdd, vref, seed):
         noise = take(printed[f"noise_{vcm}"], "noise_mv_rms", 1, f"noise at {vcm} V")[0]
         lines.append(f"noise {vcm} {noise * 1e-3:.6e}")
 
+    for vcm in KICK_COMMON_MODES:
+        kick = take(printed[f"kick_{vcm}"], "kick_mv", 1, f"kick at {vcm} V")[0]
+        lines.append(f"kick {vcm} {kick * 1e-3:.6e}")
+
     for history in HISTORIES:
         for decision in range(1, DECISIONS + 1):
             lines += [f"decision_after_{history} {decision} {overdrive:.6e} {time:.6e}"
@@ -177,6 +185,9 @@ def characterise(folder, header, netlist, vdd, vref, seed):
     for vcm in NOISE_COMMON_MODES:
         log = run(f"noise_{vcm}", benches / "noise.sp", folder, header, netlist, {"vcm": vcm})
         printed[f"noise_{vcm}"] = figures(log)
+    for vcm in KICK_COMMON_MODES:
+        log = run(f"kick_{vcm}", benches / "kick.sp", folder, header, netlist, {"vcm": vcm})
+        printed[f"kick_{vcm}"] = figures(log)
     printed["units"] = figures(run("units", benches / "units.sp", folder, header, netlist))
     printed["parasitic"] = figures(run("parasitic", benches / "parasitic.sp", folder, header, netlist))
     table = resistance_table(run("ron", benches / "ron.sp", folder, header, netlist))

@@ -3,6 +3,8 @@
 // and SAMPLE's fall holds it. Grounding bottom-plate groups then shares charge on each array, and at every rise of
 // the comparator clock (CMP_EN and not CLK) a comparator sets DEC. Its offset and decision time belong to the
 // decision's index in the conversion and to the previous DEC, and its noise to the top plates' common mode.
+// Its kick moves the trip with the share of each array whose bottom plates are grounded, because the kick
+// meets the drivers' pull-downs on one side and their weaker pull-ups to VREF on the other.
 // The testbench calls read_parameters(path) at time 0, before the first SAMPLE rise.
 //
 // DAC steps settle instantly here, because the transistor bench leaves at most 0.03 LSB 3 ns after the MSB step.
@@ -29,10 +31,11 @@ module sar_adc_model (
     localparam int LOW  = 0;
     localparam int HIGH = 1;
 
-    // curves: noise, ron, then one decision time table for each previous DEC and decision
+    // curves: noise, ron, kick, then one decision time table for each previous DEC and decision
     localparam int NOISE    = 0;
     localparam int RON      = 1;
-    localparam int DECISION = 2;
+    localparam int KICK     = 2;
+    localparam int DECISION = 3;
     localparam int CURVES   = DECISION + 2 * DECISIONS;
 
     // parameters of the corner
@@ -42,6 +45,7 @@ module sar_adc_model (
     real    parasitic[2];
     real    group_c[2][7];
     real    total_c[2];
+    real    array_c[2];
     real    offset[2][DECISIONS];
     integer seed;
     bit     loaded = 0;
@@ -102,6 +106,7 @@ module sar_adc_model (
     function automatic string curve_name(int curve);
         if (curve == NOISE) return "noise";
         if (curve == RON) return "ron";
+        if (curve == KICK) return "kick";
         return $sformatf("decision_after_%0s %0d", (curve - DECISION) / DECISIONS == HIGH ? "high" : "low",
                          (curve - DECISION) % DECISIONS + 1);
     endfunction
@@ -168,6 +173,7 @@ module sar_adc_model (
             curve = -1;
             if (word == "noise") curve = NOISE;
             if (word == "ron") curve = RON;
+            if (word == "kick") curve = KICK;
 
             if (word == "group_p" || word == "group_n") begin
                 if (count != 3) $fatal(1, "%s:%0d: %s needs a group and a capacitance", path, line_number, word);
@@ -229,9 +235,10 @@ module sar_adc_model (
         end
 
         for (side = 0; side < 2; side++) begin
-            total_c[side] = parasitic[side];
-            for (group = 0; group < 7; group++) total_c[side] += group_c[side][group];
-            if (total_c[side] <= 0.0) $fatal(1, "%s: no array capacitance", path);
+            array_c[side] = 0.0;
+            for (group = 0; group < 7; group++) array_c[side] += group_c[side][group];
+            total_c[side] = parasitic[side] + array_c[side];
+            if (array_c[side] <= 0.0 || total_c[side] <= 0.0) $fatal(1, "%s: no array capacitance", path);
         end
 
         seed = $rtoi(seed_value);
@@ -359,6 +366,7 @@ module sar_adc_model (
         history = DEC ? HIGH : LOW;
         vcm = (top_p + top_n) / 2.0;
         overdrive = (top_p - top_n) - offset[history][decision_index - 1]
+                    - lookup(KICK, vcm, 0) * (grounded_p / array_c[P] - grounded_n / array_c[N])
                     + lookup(NOISE, vcm, 0) * $dist_normal(seed, 0, 1000000) * 1e-6;
         if ((overdrive > 0.0) != DEC) begin
             if (overdrive == 0.0) decision_ns = 1e9;

@@ -45,13 +45,15 @@ def printed_blocks():
     return {
         "sequence": {"trip_after_high_mv": [step + 1.0 for step in steps],
                      "trip_after_low_mv": [-step - 2.0 for step in steps]},
-        "parasitic": {"parasitic_ff": [47.0]},
+        "parasitic": {"parasitic_ff": [45.0], "coupling_ff": [2.0]},
         "units": {"group_p_ff": [64.0 * 30, 32.0 * 30, 16.0 * 30, 8.0 * 30, 4.0 * 30, 2.0 * 30, 30.0],
                   "group_n_ff": [64.0 * 31, 32.0 * 31, 16.0 * 31, 8.0 * 31, 4.0 * 31, 2.0 * 31, 31.0]},
         "noise_0.6": {"noise_mv_rms": [0.4]},
         "noise_0.15": {"noise_mv_rms": [0.6]},
         "noise_0.075": {"noise_mv_rms": [0.7]},
         "noise_0.005": {"noise_mv_rms": [0.9]},
+        "kick_0.3": {"kick_mv": [8.0]},
+        "kick_0.0047": {"kick_mv": [11.0]},
     }
 
 
@@ -85,6 +87,15 @@ def test_parameters_carry_units_sides_and_noise():
     assert items["noise"] == [[0.6, pytest.approx(0.4e-3)], [0.15, pytest.approx(0.6e-3)],
                               [0.075, pytest.approx(0.7e-3)], [0.005, pytest.approx(0.9e-3)]]
     assert items["ron"] == [[0.0, 80.0], [1.2, 90.0]]
+    assert items["kick"] == [[0.3, pytest.approx(8e-3)], [0.0047, pytest.approx(11e-3)]]
+
+
+def test_parasitic_takes_the_coupling_to_the_other_plate():
+    printed = printed_blocks()
+    printed["parasitic"] = {"parasitic_ff": [45.0], "coupling_ff": [-3.0]}
+    items = parse(blocks.parameters(printed, blocks.decision_times(decision_log()), RON, 1.8, 1.2, 7))
+    assert items["parasitic_p"][0][0] == pytest.approx(42e-15)
+    assert items["parasitic_n"][0][0] == pytest.approx(42e-15)
 
 
 def test_offsets_are_trips_less_the_model_step_of_the_higher_side():
@@ -137,6 +148,14 @@ def test_missing_figure_fails():
         blocks.parameters(printed, times, RON, 1.8, 1.2, 1)
     printed = printed_blocks()
     printed["sequence"]["trip_after_low_mv"].pop()
+    with pytest.raises(blocks.BlockError):
+        blocks.parameters(printed, times, RON, 1.8, 1.2, 1)
+    printed = printed_blocks()
+    printed["kick_0.0047"]["kick_mv"].pop()
+    with pytest.raises(blocks.BlockError):
+        blocks.parameters(printed, times, RON, 1.8, 1.2, 1)
+    printed = printed_blocks()
+    del printed["parasitic"]["coupling_ff"]
     with pytest.raises(blocks.BlockError):
         blocks.parameters(printed, times, RON, 1.8, 1.2, 1)
 

@@ -71,6 +71,17 @@ def test_half_group_gives_known_error(model_tb, tmp_path):
     assert codes_of(model_tb, tmp_path, CASES / "group_p2_half.txt", levels) == [10, 71, 130, 141, 198]
 
 
+def test_kick_follows_the_grounded_side(model_tb, tmp_path):
+    # 1 mV above the 191 to 192 transition and 1 mV below the 63 to 64 one, both taken at decision 2 with group 6
+    # grounded on the side that decision 1 found higher. A +4 mV kick for a whole array on side P raises the trip
+    # by 2 mV with P grounded and lowers it by 2 mV with N grounded, so both codes move toward mid-scale. A kick
+    # of the other sign moves them outward, where they already are.
+    levels = CASES / "kick_levels.txt"
+    assert codes_of(model_tb, tmp_path, IDEAL, levels) == [192, 63]
+    assert codes_of(model_tb, tmp_path, CASES / "kick_4mv.txt", levels) == [191, 64]
+    assert codes_of(model_tb, tmp_path, CASES / "kick_negative.txt", levels) == [192, 63]
+
+
 def test_slow_decision_keeps_previous(model_tb, tmp_path):
     # Code 133 ends with DEC high. The next level is 0.5 mV below zero, where the decision takes 7.5 ns,
     # so the latch keeps that DEC for the MSB and the code is 128 instead of 127.
@@ -93,6 +104,7 @@ def test_decision_time_follows_the_previous_decision(model_tb, tmp_path):
     ("decision_nine.txt", "no decision 9"),
     ("short_time_line.txt", "decision_after_low needs a decision, an overdrive and a time"),
     ("single_time_point.txt", "fewer than two decision_after_high 5 points"),
+    ("single_kick_point.txt", "fewer than two kick points"),
 ])
 def test_bad_parameter_file_fails(model_tb, tmp_path, parameters, message):
     result, codes = convert(model_tb, tmp_path, CASES / parameters, CASES / "known_levels.txt")

@@ -7,6 +7,7 @@ cdac measurement, side A that never switches
 * expect_absent injection_high_mv
 * expect_absent injection_low_mv
 * expect_absent parasitic_ff
+* expect_absent coupling_ff
 * expect_said the array, side A or the inputs did not move as driven, so no figure is printed
 
 * hold edge, switching edge of side A and the end of the run

@@ -55,7 +55,9 @@ which the spec rows took 35 minutes and the faults 29), with `make tone` sharing
 minutes. That is over the 30 minutes CI aims at, mostly because of the model benches and the DAC fault's nine model
 runs. A model_sndr sample then took about 6.5 minutes of one core. Since its block runs simulate only what the model
 reads, it takes about 2.5 minutes (`signoff sim` at tt and slow, two runs at a time): the sequence bench 106 s, the
-parasitic and on-resistance decks 17 to 19 s together, noise at four common modes and the unit weights 5 s.
+parasitic and on-resistance decks 17 to 19 s together, noise at four common modes and the unit weights 5 s. The kick
+bench at two common modes has since added 105 to 140 s, so the conversion bench's block runs took 232 to 292 s of one
+core at the three corners.
 
 Those times were read on one machine. On a later machine of the same size a conversion at tt took 9.7 minutes under
 signoff sim with the machine nearly idle, and the clean-clone CI run on commit 6ff68fa took 121 minutes (`make test`

@@ -142,7 +142,8 @@ command bench (model/model_bench.py) on the same netlists as the other benches:
 | Decision time against overdrive of each decision, after a high and after a low previous decision | the trials of the same search, timed from the comparator clock to DEC |
 | Input-referred noise at Vcm 0.6, 0.15, 0.075 and 0.005 V, drawn from a fixed seed | noise bench, a .noise estimate (benches/noise.sp) |
 | Each bottom-plate group's capacitance, both sides | charge into each held top plate as each group steps (benches/units.sp) |
-| Top-plate parasitic a side, switch channel charge included | the cdac bench's measurement from a charged boot capacitor (benches/parasitic.sp) |
+| Top-plate parasitic a side, switch channel charge and coupling to the other plate included | the cdac bench's measurement from a charged boot capacitor, with the whole comparator level on the plates (benches/parasitic.sp) |
+| Comparator kick against the grounded share of each array, at Vcm 0.3 and 0.0047 V | trip search with groups 6 and 5 grounded on one side and then on the other, behind the converter's drivers (benches/kick.sp) |
 | Switch on-resistance against input voltage, late in tracking after a hold | the switch bench's on-resistance measurement alone (benches/ron.sp) |
 
 In a monotonic SAR a residue near zero at decision k follows a residue of one whole step at decision k-1, taken at
@@ -156,6 +157,15 @@ step (VREF times the group's capacitance over the array's total, from the units 
 model trips at the same input as the transistors. The decision time table of each decision holds every trial in
 which DEC moved, against its distance from the trip, and one trial at the bracket's half-width. A decision with
 the latch's own sign needs no time, because DEC does not move.
+
+The comparator's kick at the start of each evaluation reaches the two plates through different impedances. A
+grounded unit's bottom plate sits on its driver's pull-down, and a unit at VREF on the weaker lvt pull-up, so the
+side with more units grounded is kicked less, and the difference acts as a trip point that follows the DAC state.
+At tt the kick bench puts the trip 8.1 mV apart for 96 units (groups 6 and 5) grounded on P rather than on N at
+Vcm 0.3 V, and 10.7 mV apart at 0.0047 V. The sequence bench drives its bottom plates through equal resistors, so
+its trips hold none of this, and the model adds the kick times the difference of the two grounded shares, read at
+the plates' common mode. The response saturates, since 32 units give half the shift of 96 rather than a third, so
+the model's kick is taken near the largest imbalance that a transition sees.
 
 The model tracks each input through the on-resistance table and the 100 ohm source onto the array for the 25 ns
 of SAMPLE, holds, shares charge on the arrays as the logic grounds groups, and decides at each comparator clock

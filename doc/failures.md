@@ -375,3 +375,35 @@ to one unit and every other parameter kept, the model meets the transistors at 9
 stays one high) and at all ten at fast. That puts the difference in how the transistors' top plates see the
 parasitic, switch channel charge included, which the model does not yet carry. The code_mismatches row stands on
 signoff/pending until the block runs give the model that gain.
+
+**The comparator's kick follows the DAC state.** A copy of the conversion deck that saved both top plates and the
+driver inputs showed where the two part. At tt the sampled difference is within 0.3 mV of the input, and each
+group's own step puts the parasitic at 49.5 to 51.7 fF against the parasitic bench's 47.4, while the plate that
+does not switch follows the other's step by about 0.05 % (0.33 mV on the 597 mV MSB step of code 191). So the
+model's steps were too large, and the plates alone would push the transistor codes outward even more than the
+model's. What moves them inward is the kick at the start of each evaluation, which raised the two plates by 7 and
+10 mV at the second decision of code 191 with the plates 0.8 mV apart, and called N higher at +0.76 mV, where the
+sequence bench trips at about -1.7 mV. Grounded bottom plates sit on the drivers' pull-downs and the others on the
+weaker lvt pull-ups from VREF, so the side with more units at VREF is kicked more. The floating fixture of the
+sequence bench drives its bottom plates through equal resistors and never sees this. With the converter's
+drivers behind the same fixture, decision 2 after a high decision trips at +1.2 to +3.2 mV instead.
+
+The kick bench (benches/kick.sp, on the new driven-array fixture) searches the trip with groups 6 and 5 grounded on
+P and then on N, and gives a kick per whole array of 8.1 and 10.7 mV at Vcm 0.3 and 0.0047 V at tt, 3.1 and 4.6 at
+slow and 13.0 and 14.5 at fast. It saturates: 32 units moved the trip half as far as 96 at 9 mV of common mode.
+The model adds the kick times the difference of the grounded shares of the two arrays. The parasitic bench now
+loads the plates with the whole comparator level, whose cut-off timer adds 2.3 fF at tt, and prints the other
+plate's share of the step (coupling_ff, 2.0 to 2.1 fF at every corner), which the model adds to the parasitic. The cdac bench
+reads the same measurement and still loads the plates with comparator_core alone, so its parasitic_ff row sits
+about 2.5 fF low. It is left as it is here.
+
+| Corner | code_mismatches before | after | code_difference_lsb | kick at 0.3 / 0.0047 V | parasitic + coupling |
+|---|---|---|---|---|---|
+| tt | 5 | 1 (code 221 for 222) | 1 | 8.1 / 10.7 mV | 51.7 fF |
+| slow | 3 | 1 (code 96 for 95) | 1 | 3.1 / 4.6 mV | 54.5 fF |
+| fast | 4 | 3 (35, 89 and 221 for 34, 88 and 222) | 1 | 13.0 / 14.5 mV | 50.0 fF |
+
+The kick bench takes 52 to 78 s a common mode, so the block runs went from about 130 s to 230 to 290 s of one
+core. At fast the two trips sit 9.3 mV above and 12.5 mV below the sequence bench's offset rather than evenly, so
+the drivers also shift the trip at no imbalance, which a fixture with equal resistors cannot show. The
+code_mismatches row stays on signoff/pending for fast.
