@@ -405,5 +405,5 @@ about 2.5 fF low. It is left as it is here.
 
 The kick bench takes 52 to 78 s a common mode, so the block runs went from about 130 s to 230 to 290 s of one
 core. At fast the two trips sit 9.3 mV above and 12.5 mV below the sequence bench's offset rather than evenly, so
-the drivers also shift the trip at no imbalance, which a fixture with equal resistors cannot show. The
-code_mismatches row stays on signoff/pending for fast.
+the drivers also shift the trip at no imbalance, which a fixture with equal resistors cannot show. model_sndr,
+nominal at tt, gave 48.61 dB with these parameters. The code_mismatches row stays on signoff/pending for fast.
