@@ -1,9 +1,10 @@
-* wimsar cdac bench: array capacitance and top-plate parasitic of one side
+* wimsar cdac bench: array capacitance, top-plate parasitic of one side and its coupling to the other, from a charged boot capacitor
 
 * includes
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/dac_side.spice
 .include $ROOT/cells/vref_decap.spice
+.include $ROOT/build/xschem/comparator.spice
 
 * options
 .option reltol=1e-4
@@ -15,13 +16,13 @@
 .param vin_low=0
 * clock period, 120 MHz
 .param tclk={1/120e6}
-* track start after one hold from empty boot capacitors, boost from the next cycle, then the hold edge
-.param t_track={9*tclk}
-.param t_boost={10*tclk}
-.param t_hold={12*tclk}
+* Track start. The boot capacitors start charged from the operating point, as after a converter's hold.
+.param t_track=1n
+.param t_boost={t_track + tclk}
+.param t_hold={t_track + 3*tclk}
 * edge of every driver input on side A, and the end of the run
 .param t_switch={t_hold + 5n}
-.param t_end={t_hold + 20n}
+.param t_end={t_hold + 12n}
 * logic edge time
 .param t_edge=100p
 
@@ -63,17 +64,15 @@ XSWITCHB vin_b top_b sample boost vdd 0 sample_switch
 XSIDEA top_a da6 da5 da4 da3 da2 da1 da0 vref 0 dac_side
 XSIDEB top_b low low low low low low low vref 0 dac_side
 
-* comparator input held in reset, as between decisions
-XCOMPARATOR 0 0 top_a top_b out_p out_n vdd 0 comparator_core
+* Comparator held in reset, as between decisions. The whole comparator level loads the plates, because the
+* cut-off timer's starving pair also has its gates on them (about 2 fF at tt).
+XCOMPARATOR 0 top_a top_b dec vdd 0 comparator
 
 * bare array with its top plate held, for the capacitance alone
 VHOLD hold 0 0.6
 XARRAY hold bottom bottom bottom bottom bottom bottom bottom cdac
 VBOTTOM bottom_source 0 pwl(0 {vref} {t_switch} {vref} {t_switch+t_edge} 0)
 RBOTTOM bottom_source bottom 100
-
-* empty boot capacitors
-.ic v(xswitcha.boot_top)=0 v(xswitcha.boot_bottom)=0 v(xswitchb.boot_top)=0 v(xswitchb.boot_bottom)=0
 
 * stop time for the control block
 .csparam t_stop={t_end}
@@ -84,7 +83,7 @@ RBOTTOM bottom_source bottom 100
 * control
 .control
 set num_threads=1
-tran 5p $&t_stop
+tran 20p $&t_stop
 .endc
 
 .include $ROOT/benches/measure/cdac.ctl

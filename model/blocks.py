@@ -189,7 +189,7 @@ def characterise(folder, header, netlist, vdd, vref, seed):
         log = run(f"kick_{vcm}", benches / "kick.sp", folder, header, netlist, {"vcm": vcm})
         printed[f"kick_{vcm}"] = figures(log)
     printed["units"] = figures(run("units", benches / "units.sp", folder, header, netlist))
-    printed["parasitic"] = figures(run("parasitic", benches / "parasitic.sp", folder, header, netlist))
+    printed["parasitic"] = figures(run("cdac", benches / "cdac.sp", folder, header, netlist))
     table = resistance_table(run("ron", benches / "ron.sp", folder, header, netlist))
     return parameters(printed, times, table, vdd, vref, seed)
 

@@ -149,7 +149,7 @@ command bench (model/model_bench.py) on the same netlists as the other benches:
 | Decision time against overdrive of each decision, after a high and after a low previous decision | the trials of the same search, timed from the comparator clock to DEC |
 | Input-referred noise at Vcm 0.6, 0.15, 0.075 and 0.005 V, drawn from a fixed seed | noise bench, a .noise estimate (benches/noise.sp) |
 | Each bottom-plate group's capacitance, both sides | charge into each held top plate as each group steps (benches/units.sp) |
-| Top-plate parasitic a side, switch channel charge and coupling to the other plate included | the cdac bench's measurement from a charged boot capacitor, with the whole comparator level on the plates (benches/parasitic.sp) |
+| Top-plate parasitic a side, switch channel charge and coupling to the other plate included | the cdac bench's measurement from a charged boot capacitor, with the whole comparator level on the plates (benches/cdac.sp) |
 | Comparator kick against the grounded share of each array, at Vcm 0.3 and 0.0047 V | trip search with groups 6 and 5 grounded on one side and then on the other, behind the converter's drivers (benches/kick.sp) |
 | Switch on-resistance against input voltage, late in tracking after a hold | the switch bench's on-resistance measurement alone (benches/ron.sp) |
 
