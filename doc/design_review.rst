@@ -216,3 +216,136 @@ Review of the first converter
      - 147.7 uW (limit 150), 13 uW over the 135 uW target: the comparator, which now decides at low common mode
        with its layout loads, draws 1054 and 1079 fJ a decision at Vcm 0.6 and 0.15. Before this sizing it drew
        1227 and 1402 fJ and the converter 172.6 uW (doc/failures.md).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The third review read the circuits, benches, model and logic of the converter with its comparator drawn and
+extracted, and ran held-out cases on it. Its findings made rows able to fail, moved the model's comparator figures
+into the conversion's own sequence and brought CI back to its half hour. Figures in this table come from
+``signoff run signoff/wimsar.toml`` inside ``.ci/run`` on a clean clone of commit @COMMIT@ unless the line names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR19
+     - The pending row netlist_label blamed signoff for labelling the comparator rows "on the schematic", but the
+       label was right: the kit's standard cells that the benches instantiate were simulated from their SPICE.
+     - medium
+     - Every sky130_fd_sc_hd cell that a bench instantiates is listed in signoff/wimsar.toml with
+       ``parasitics = "c"``, and the command benches list them too. netlist_label left the pending list.
+     - status column of the spec table
+     - The comparator rows (offset, decision, energy, noise, cutoff, offset shift) read "met" or "missed" with no
+       schematic label. Rows that still include sample_switch, dac_driver or cdac say "on the schematic", which
+       is true until those blocks are drawn.
+   * - DR20
+     - The cut-off timing figure divided the cut variant's O1 difference, kick and latch start included, by the
+       held-open peak, so it read 2.0 to 3.8 and could not fail.
+     - high
+     - The figure is the held-open variant's O1 difference at the moment of the cut over its own largest
+       difference before its latch leaves reset, at most 1 by construction. The cut variant's ratio is printed
+       beside it.
+     - cutoff bench, every corner, Vcm 0.6, 0.15, 0.075 and 0.005 (row cutoff_timing), cases cutoff_known,
+       cutoff_after_peak, cutoff_late, cutoff_latch_first, cutoff_no_stop
+     - @CUTOFF@ Three timer attempts are recorded (doc/failures.md, Comparator); the third meets the row
+       everywhere but slows the slow decision by 0.02 ns and was not landed, so the row is pending.
+   * - DR21
+     - Ten code-centre levels leave every residue at 0.5 LSB or more, so any model agreed with the transistors.
+     - high
+     - One conversion bench converts ten levels a quarter LSB either side of transitions resolved at decisions 2
+       to 8 on transistors, runs the model at the same levels with its noise off and its parameters from block
+       runs at the same corner, and counts the levels whose codes differ (own row code_mismatches, at most 1).
+     - conversion bench at every corner (rows conversion, model_agreement, code_mismatches), test
+       test_mismatches_count_the_levels_that_an_offset_moves (an offset of half an LSB moves exactly the five
+       levels on that side)
+     - @CONVERSION@ The first run of the new row found 5, 3 and 4 mismatches at tt, slow and fast. Their cause was
+       the comparator's kick on the floating plates, which depends on how many bottom plates sit on the drivers'
+       pull-downs, and a top-plate parasitic read without the timer's input pair. The model now takes the kick
+       from a kick bench on the converter's drivers, and the cdac bench loads the plates with the whole
+       comparator level (doc/failures.md, Model).
+   * - DR22
+     - The model's offset and decision time came from a 50 mV prior decision at the same common mode, a sequence
+       that no conversion has; at slow that table gave 45.5 dB.
+     - high
+     - The sequence bench finds each decision's trip after a high and after a low decision k-1 with k-1's own
+       residue (one step, 600 mV down to 9.4 mV) and common mode, on floating plates, and times the same trials
+       as the decision table. The model reads both by decision and by the latch's DEC, and noise at 0.6, 0.15,
+       0.075 and 0.005 V. The datasheet's argument that a small residue follows a small one is gone.
+     - model_sndr, three samples at every corner (row sndr)
+     - @SNDR@ Decision 2 moves most: -11.8 and +8.1 mV after a high and a low decision at slow (nominal), while
+       decisions 3 to 8 stay within 2 mV of decision 1.
+   * - DR23
+     - offset, decision, energy and noise drove the comparator inputs through 100 ohm, which restored the
+       evaluation kick; in the converter the plates float.
+     - high
+     - offset, decision and offset_shift sample each trial through sample_switch onto the two arrays and evaluate
+       on the held plates (benches/fixtures/floating.spice), and print the driven figure from a second,
+       retracked evaluation in the same transient. The switch bench loads both held plates with the clocked
+       comparator.
+     - rows offset_sigma, decision_time, offset_shift_150/75/5, offset_low_common_mode and _5, switch_droop;
+       offset, decision and offset_shift cases
+     - @FLOATING@ The 6 mV drift of the first droop bench came from gate inverters at L = 0.6 um that left the
+       switch on at the hold (4.0 mV with or without the comparator); droop is now @DROOP@.
+   * - DR24
+     - The power bench counted four codes with identical low bits, so every decision had 0.5 LSB of overdrive.
+     - high
+     - The counted codes are 45, 171, 118 and 226 (inputs at fractions of a code), the bench refuses codes that
+       share their low four bits, and it prints the VDD, VREF and comparator shares. On those codes the
+       converter drew 153.8 uW, over the limit, of which 8.6 uW went to a clkbuf_1 and an and2b_1 that made the
+       comparator clock and toggled at 120 MHz with the comparator idle. One nor2b_1 from the CLK pin now makes
+       CLKC.
+     - power bench at tt (row analog_power), cases power_ramp, power_repeated_low_bits, power_dead_comparator
+     - @POWER@
+   * - DR25
+     - A 10 fF capacitor stood in for the gate cascode's p-well diode, and the boost path's n-well on the boosted
+       node had no junction at all.
+     - medium
+     - The boosted n-well has the kit's deep n-well diode (the model set has no n-well diode), 12 um2. The stall
+       was traced to the kit model set's series resistance of 900e-12, an area value that ngspice applies in ohm:
+       the same diode runs with 45 ohm or none. The cascode's p-well keeps an 11 fF capacitor of its junction value
+       (an AC run of pw2dn at slow) and stands on the pending list as a kit finding.
+     - switch and track benches, converter rows
+     - @SWITCH@
+   * - DR26
+     - Static timing had DEC arrive at the falling edge, although a decision may take 3 ns.
+     - high
+     - DEC's input delay is half a period, the 3 ns decision limit and 0.25 ns for the set-reset latch. The logic
+       decodes the next group and the return a cycle ahead so that DEC passes one gate to each register, and the
+       flow uses no mux2 cell (a mux2_4 into DATA[0] cost 0.64 ns at ss).
+     - logic_flow (row logic_setup)
+     - @SETUP@
+   * - DR27
+     - The reset test counted unknown outputs only, so a copy whose BOOST or DONE leaves reset high passed.
+     - medium
+     - The test also counts every output away from its reset value while RST_N is low (own row
+       logic_reset_values), and a planted copy whose BOOST leaves reset high is caught.
+     - logic_reset (rows logic_reset, logic_reset_values), test test_reset_test_checks_reset_values
+     - 0 unknown outputs and 0 wrong reset values; the planted copy gives 0 unknown outputs and a nonzero count
+       of wrong values.
+   * - DR28
+     - With a 2 ohm bench source the VREF droop row could not fail and said nothing about the reference the block
+       needs.
+     - medium
+     - The datasheet states a VREF source impedance of 10 ohm or less, and every converter bench and dac_settle
+       run behind 10 ohm. At slow a copy of dac_settle read the MSB step's droop at the next evaluation as 0.18
+       LSB behind 10 ohm and 0.62 LSB behind 20 ohm.
+     - conversion bench at every corner (row vref_droop), dac_settle
+     - @VREF@
+   * - DR29
+     - CI took 64 to 121 minutes: model_sndr and the DAC fault reran whole switch and cdac decks, the ten
+       conversions ran twice, and the comparator benches ran with 10 ps steps.
+     - high
+     - One conversion bench a corner; block runs that simulate only what the model reads; the DAC fault aimed at
+       the model's DNL over a slow ramp (own row model_dnl); one ngspice process a command; floating-plate trials
+       with 200 ps steps and a tighter truncation limit; switch and track loaded with arrays held through the
+       drivers' resistance.
+     - clean-clone ``.ci/run``
+     - @CI@

@@ -74,11 +74,11 @@ doc/failures.md (Benches).
 | cutoff_timer | xschem/cutoff_timer.sch, layout/cutoff_timer.tcl | current-starved delay line started by the evaluation edge; its first stage copies a preamplifier half, with the starving lvt pair gated by INP and INN; output STOP |
 | comparator | xschem/comparator.sch | core, timer, local clock buffer and a NAND set-reset latch holding DEC, in kit cells |
 | comparator_open | cells/comparator_open.spice | the held-open variant for the energy comparison: STOP tied low and no timer |
-| sample_switch | cells/sample_switch.spice | bootstrapped lvt NMOS (10 um, 11 x 11 um boot MIM), plainly driven in cycle 0 and boosted from edge 1, cascoded gate pull-down, minimum lvt PMOS |
+| sample_switch | cells/sample_switch.spice | bootstrapped lvt NMOS (10 um, 11 x 11 um boot MIM), plainly driven in cycle 0 and boosted from edge 1, cascoded gate pull-down, minimum lvt PMOS, the kit's junction diode on the boosted n-well |
 | dac_driver | cells/dac_driver.spice | unit inverter from VREF, lvt pull-up in an n-well at VREF |
 | cdac, dac_side | cells/cdac.spice, cells/dac_side.spice | 127 cap_mim_m3_1 units of 3.75 x 3.75 um a side in groups of 64 to 1, one driver a unit; typed out by cells/cdac.py |
 | vref_decap | cells/vref_decap.spice | VREF decoupling, twelve nfet_01v8 gates of 50 x 4 um, about 20 pF |
-| sar_adc | cells/sar_adc.spice | top level: both sides, comparator, kit interface cells, VREF decoupling, d_cosim and its bridges |
+| sar_adc | cells/sar_adc.spice, cells/sar_adc_body.spice | top level: both sides, comparator, kit interface cells (a nor2b_1 makes the comparator clock from the CLK pin), VREF decoupling, d_cosim and its bridges |
 | sar_logic | rtl/sar_logic.sv, rtl/sar_cosim.sv | SAR sequencer and its one-vector wrapper for d_cosim |
 | sar_logic layout | flow/config.mk, flow/constraint.sdc, flow/clock_root.tcl, flow/run.sh | the kit's stock OpenROAD flow on sky130_fd_sc_hd, slow and fast corners, half-cycle port budgets; writes cells/logic_timing.spice with `make logic-timing` |
 | sar_adc_model | model/sar_adc_model.sv, model/model_bench.py | timed real-number model around the unchanged sar_logic, and the command benches that take its parameters from block runs (model/blocks.py) |
@@ -115,6 +115,6 @@ each with its reason and best figure. CI prints it.
 ## Documents
 
 - doc/datasheet.md: operation, interface, operating conditions, results, the model and the logic, for the integrator.
-- doc/design_review.rst: the faults found in the plan and in the first converter, each with its test and result.
+- doc/design_review.rst: the faults found in the plan, in the first converter and in the drawn core and the model, each with its test and result.
 - doc/failures.md: design failures met on the way, with cause and fix.
 - doc/crossings.md: the blocks at the crossings of the specification's ranges.

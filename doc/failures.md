@@ -351,6 +351,19 @@ the 1 um capacitor had to be drawn by hand. The capacitor is gone, and N2's own 
 1.50 to 3.33 at tt, slow and fast for every common mode, and O1 at STOP 0.61 to 0.78 V. The energy ratio came down only
 to 0.843 and 0.834, which the comparator energy entry above takes up.
 
+**Negative setup slack once DEC carried the decision time.** With DEC's input delay at half a period, the 3 ns
+decision limit and 0.25 ns for the comparator's set-reset latch, the routed logic read -0.120 ns at slow. DEC passed
+its input buffer, an inverter, a nand2_4 and an o41ai_2 that decoded the group from the cycle count. Decoding the
+group and the array's return a cycle ahead left -0.022 ns, now through a mux2_4 of 0.64 ns into DATA[0]. With the
+mux2 cells on the flow's dont-use list the enable becomes NAND logic, and setup slack at slow is 0.103 ns. The
+slowest clock to output grew from 1.434 to 1.504 ns, so cells/logic_timing.spice was written again.
+
+**Clock gate drew 8.6 uW with the comparator idle.** On codes whose low bits differ the power bench read 153.8 uW at
+tt, over the 150 uW limit. Probing each top-level cell's supply pin showed 5.8 uW in the and2b_1 that made CLKC and
+2.8 uW in the clkbuf_1 in front of it, because the and2b_1 inverts its CLK input inside and so toggles at 120 MHz
+whatever CMP_EN does. One nor2b_1 now takes CLK straight from the pin and inverts only CMP_EN, and the bench reads
+148.8 uW.
+
 ## Benches
 
 **A meas found nothing.** The dac_settle bench took its threshold from v(vdd), which was not saved. Every node a
