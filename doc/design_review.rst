@@ -2,15 +2,16 @@ Design review
 =============
 
 The plan of wimsar was reviewed before any circuit was designed, again by a second reading of the plan and the
-specification, and a third time on the first transistor-level converter. The tables below keep every fault found,
-with the test or run that covers it and its result on the current design.
+specification, a third time on the first transistor-level converter and a fourth time on the drawn core and the
+model. The tables below keep every fault found, with the test or run that covers it and its result on the current
+design.
 
-Unless a line says otherwise, a figure comes from ``signoff run signoff/wimsar.toml`` at the specification's
-corners (tt; slow = ss, 1.62 V, -40 C, resistors and capacitors high; fast = ff, 1.98 V, 85 C, low). In those runs
-comparator_core and cutoff_timer are their C-only extractions from the Magic layouts, and every other block is its
-schematic with estimated wire loads. The kit's standard cells that the benches instantiate run as their
-extracted layout, so signoff labels a row "on the schematic" only where sample_switch, dac_driver or cdac take part.
-Every result below is the current figure.
+Unless a line says otherwise, a figure comes from ``signoff run signoff/wimsar.toml`` inside ``.ci/run`` on a
+clean clone of commit 0fa2a3a, at the specification's corners (tt; slow = ss, 1.62 V, -40 C, resistors and
+capacitors high; fast = ff, 1.98 V, 85 C, low). In those runs comparator_core and cutoff_timer are their C-only
+extractions from the Magic layouts, the kit's standard cells that the benches instantiate are their extracted
+layout, and every other block is its schematic with estimated wire loads. signoff therefore labels a row "on the
+schematic" only where sample_switch, dac_driver or cdac take part.
 
 First review
 ------------
@@ -227,9 +228,7 @@ Review of the drawn core and the model
 
 The third review read the circuits, benches, model and logic of the converter with its comparator drawn and
 extracted, and ran held-out cases on it. Its findings made rows able to fail, moved the model's comparator figures
-into the conversion's own sequence and brought CI back to its half hour. Figures in this table come from
-``signoff run signoff/wimsar.toml`` inside ``.ci/run`` on a clean clone of commit 0fa2a3a unless the line names
-another run.
+into the conversion's own sequence and brought CI back to its half hour.
 
 .. list-table::
    :header-rows: 1
