@@ -139,6 +139,10 @@ From signoff run signoff/wimsar.toml, run by .ci/run on a clean clone of commit 
 | Top-plate parasitic a side, channel charge included | 49.71 | 52.48 | 47.92 | at most 53 | fF | schematic |
 <!-- end of results -->
 
+The power bench counts four conversions at codes 45, 171, 118 and 226, whose low bits all differ, so that the last
+decisions meet small residues as they do in use. In the run above the converter drew 114.9 uW from VDD, of which the
+comparator took 87.4 uW (1093 fJ a decision), and 33.9 uW from VREF (3.39 pJ a conversion).
+
 ## Model
 
 sar_adc_model (model/sar_adc_model.sv) is a timed real-number model of the analog part around the unchanged
@@ -181,10 +185,11 @@ of SAMPLE, holds, shares charge on the arrays as the logic grounds groups, and d
 with the offset and decision time of that decision's index and the DEC that the latch still holds, and the noise
 of the top plates' common mode. A decision slower than the low phase leaves the previous DEC. The DAC steps settle
 at once in the model, since the dac_settle bench leaves at most 0.03 LSB 3 ns after the MSB step, and the
-transistor conversions at slow, where the routed logic leaves the DAC about 2.3 ns, are exact.
+transistor conversions at slow, where the routed logic leaves the DAC about 2.2 ns, stay within 1 LSB.
 
-Two runs compare the model with the transistors. model_agreement converts the ten levels of the conversion bench
-both ways at each corner (table above). `make tone`, outside CI, converts 64 samples of a -1 dBFS tone at bin 31 of
+Two runs compare the model with the transistors. The conversion bench converts its ten levels, each a quarter
+LSB from a transition resolved at decisions 2 to 8, both ways at each corner with the model's noise off, and counts
+the levels whose codes differ (table above). `make tone`, outside CI, converts 64 samples of a -1 dBFS tone at bin 31 of
 64 (4.84 MHz) on the whole converter as transistors at tt and slow, and the model converts the same tone with
 parameters from block runs at the same corner and no mismatch:
 
@@ -211,9 +216,9 @@ passes one gate to each register, and the flow uses no mux2 cell. Each corner is
 | Figure (`signoff sim signoff/wimsar.toml logic_flow`) | Value |
 |---|---|
 | Detailed-route and antenna violations | 0 |
-| Worst setup slack at slow (ss, 1.60 V, -40 C) | 2.43 ns |
-| Worst hold slack at fast (ff, 1.95 V, -40 C) | 0.12 ns |
-| Slowest clock to output at slow, from the CLK pin (DACP[6]) | 1.43 ns |
+| Worst setup slack at slow (ss, 1.60 V, -40 C) | 0.103 ns |
+| Worst hold slack at fast (ff, 1.95 V, -40 C) | 0.100 ns |
+| Slowest clock to output at slow, from the CLK pin (DACP[6]) | 1.50 ns |
 
 The transistor benches delay the logic's outputs in d_cosim by that slowest clock-to-output figure
 (cells/logic_timing.spice, written by the flow script), so the conversions see the routed logic. The logic bench
@@ -244,28 +249,34 @@ switch opens a little before that edge, while the tone moves by up to 32 mV a na
 The schematics (comparator_core_schematic.png, cutoff_timer_schematic.png, comparator_schematic.png) and layouts
 (comparator_core_layout.png, cutoff_timer_layout.png, sar_logic_layout.png) are in the same folder.
 
-At slow the comparator decides a falling input 1 mV beyond its offset in about 2.5 ns at every common mode, but a
-rising one after a 50 mV opposite decision takes 3.63 ns at Vcm 0.3 V and does not come within the low phase at
-0.15 V and below (nominal device). The decision time row is specified at 0.6 V, where it is met. In a conversion a
-residue near zero follows a whole step of the previous decision, so the model takes each decision's trip and time
-from that sequence. At slow the trials that still moved DEC within the low phase lay 15 to 25 uV from the trip and
-took 3.4 to 3.8 ns, and decision 2, after the 600 mV step of decision 1, has an offset of -11.8 mV after a high and
-+8.1 mV after a low decision (nominal device, extracted comparator).
+The plots were made by `make plots` on commit 1f859d3, before the comparator benches moved to floating plates and
+the model to the conversion's own sequence, and have not been made again since. Their titles name those runs.
+
+In a conversion a residue near zero follows a whole step of the previous decision, so the model takes each
+decision's trip and time from that sequence. At slow the trials that still moved DEC within the low phase lay 15 to
+25 uV from the trip and took 3.4 to 3.8 ns, and decision 2, after the 600 mV step of decision 1, has an offset of
+-11.8 mV after a high and +8.1 mV after a low decision (nominal device, extracted comparator).
 
 ## Open rows
 
-Five rows of the specification and of our own are not met. Each stands on signoff/pending with its best figure,
+Eight rows of the specification and of our own are not met. Each stands on signoff/pending with its best figure,
 and doc/failures.md records the attempts.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Offset sigma at Vcm 0.005 V, 10 samples | 6 mV | 6.04 mV | fast | extracted |
-| Largest switch device voltage over VDD at track start | 1 | 1.032 | slow | schematic |
-| The same at fast and 1.62 V | 1 | 1.026 | fast, 1.62 V | schematic |
-| Largest switch device voltage over VDD at the hold edge | 1 | 1.082 | slow | schematic |
-| CLK to the MSB driver input | 1.17 ns | 1.894 ns | slow | transistors, comparator extracted |
+| Decision time, floating plates, worst of 30 samples | 3 ns | 3.034 ns | slow | extracted |
+| Offset sigma at Vcm 0.005 V, floating plates, 30 samples | 6 mV | 6.02 mV | fast | extracted |
+| Held-open O1 difference at the cut over its peak | at least 0.9 | 0.871 | fast, Vcm 0.005 V | extracted |
+| Levels whose model code differs from the transistor code | 1 | 3 | fast | model and transistors, comparator extracted |
+| Largest switch device voltage over VDD at track start | 1 | 1.031 | slow | schematic |
+| The same at fast and 1.62 V | 1 | 1.025 | fast, 1.62 V | schematic |
+| Largest switch device voltage over VDD at the hold edge | 1 | 1.048 | slow | schematic |
+| CLK to the MSB driver input | 1.17 ns | 2.007 ns | slow | transistors, comparator extracted |
 
-The switch rows are exceeded by a few percent of VDD, by ringing of about 50 mV on logic-level nodes at track start
-and by the gate cascode at the hold edge. The CLK to MSB driver row was set to leave 3 ns of the high phase for the
-DAC to settle. With the routed logic (1.43 ns at slow, 0.95 ns of it one register's clock to Q) the DAC has about
-2.3 ns, and the ten conversions at slow stay exact.
+On floating plates the comparator's slowest decisions at slow take up to 3.03 ns, where the driven bench read 2.90
+ns, and the offset sigma at Vcm 0.005 V at fast rises to 6.02 mV. The cut-off comes a little early at fast, where
+the held-open difference at the cut is 0.87 to 0.90 of its peak. The model misses three of the ten transistor codes
+at fast, each by one code. The switch rows are exceeded by a few percent of VDD, by ringing of about 50 mV on
+logic-level nodes at track start and by the gate cascode at the hold edge. The CLK to MSB driver row was set to leave
+3 ns of the high phase for the DAC to settle. With the routed logic (1.50 ns at slow, about 0.95 ns of it one
+register's clock to Q) the DAC has about 2.2 ns, and the ten conversions at slow stay within 1 LSB.
