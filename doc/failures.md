@@ -417,8 +417,11 @@ slower a core than the one that had timed the benches, model_agreement took 28 m
 ten transistor conversions 14) and had not finished at tt and fast when its 30 minutes ran out, so the spec step
 ended in an error. The transistor conversions need no block figure, so they were run beside the block runs, and a
 signoff sim at slow took 12 minutes. Since then the two benches are one (conversion), which runs its block runs, the
-transistor deck and the model one after another, one ngspice process at a time. The configuration also sets patience = 2, which doubles every time-out: in the
-same run track took up to 20 minutes of its 30 and a model_sndr sample up to 17.6 of its 20.
+transistor deck and the model one after another, one ngspice process at a time. For a while the configuration also
+set patience = 2, which doubles every time-out, because in the same run track took up to 20 minutes of its 30 and a
+model_sndr sample up to 17.6 of its 20. Once the block runs simulated only what the model reads and track and
+switch ran on held arrays, the longest run (conversion at slow) took about 9 minutes in a clean-clone run, and the
+doubling went, so that a hung deck is caught in half the time.
 
 ## Model
 
