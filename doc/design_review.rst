@@ -7,7 +7,7 @@ model. The tables below keep every fault found, with the test or run that covers
 design.
 
 Unless a line says otherwise, a figure comes from ``signoff run signoff/wimsar.toml`` inside ``.ci/run`` on a
-clean clone of commit 0fa2a3a, at the specification's corners (tt; slow = ss, 1.62 V, -40 C, resistors and
+clean clone of commit 9af4a8e, at the specification's corners (tt; slow = ss, 1.62 V, -40 C, resistors and
 capacitors high; fast = ff, 1.98 V, 85 C, low). In those runs comparator_core and cutoff_timer are their C-only
 extractions from the Magic layouts, the kit's standard cells that the benches instantiate are their extracted
 layout, and every other block is its schematic with estimated wire loads. signoff therefore labels a row "on the
@@ -154,7 +154,7 @@ Review of the first converter
      - track bench at every corner and at fast with 1.62 V (rows track_sndr, track_sndr_crossing); model_sndr,
        whose model tracks through the switch bench's resistance table
      - 75.6 to 76.9 dB at the three corners and the crossing (limit 58). Model SNDR at least 48.72 dB at tt,
-       48.19 at slow and 48.34 at fast over three samples a corner (limit 46).
+       48.13 at slow and 48.32 at fast over three samples a corner (limit 46).
    * - DR11
      - A gate lifted to VIN + VDD meets a drain still at the previous sample at track start.
      - high
@@ -178,7 +178,7 @@ Review of the first converter
      - offset_shift bench (rows offset_shift_150, _75, _5, 30 samples); model_sndr, which takes each sample's
        offset at Vcm 0.6, 0.15, 0.075 and 0.005 V
      - At most 2.12 mV at tt, 1.88 at slow and 1.25 at fast on floating plates (limit 3.75). Model SNDR at least
-       48.19 dB over the nine samples (limit 46).
+       48.13 dB over the nine samples (limit 46).
    * - DR14
      - At slow and low common mode the cut came 0.3 ns after the O1 difference peaked.
      - high
@@ -284,7 +284,7 @@ into the conversion's own sequence and brought CI back to its half hour.
        as the decision table. The model reads both by decision and by the latch's DEC, and noise at 0.6, 0.15,
        0.075 and 0.005 V. The datasheet's argument that a small residue follows a small one is gone.
      - model_sndr, three samples at every corner (row sndr)
-     - Worst of three samples 48.72 dB at tt, 48.19 at slow and 48.34 at fast (limit 46; the 48 dB stretch is met everywhere in this run). Decision 2 moves most: -11.8 and +8.1 mV after a high and a low decision at slow (nominal), while
+     - Worst of three samples 48.72 dB at tt, 48.13 at slow and 48.32 at fast (limit 46; the 48 dB stretch is met everywhere in this run). Decision 2 moves most: -11.8 and +8.1 mV after a high and a low decision at slow (nominal), while
        decisions 3 to 8 stay within 2 mV of decision 1.
    * - DR23
      - offset, decision, energy and noise drove the comparator inputs through 100 ohm, which restored the
@@ -352,4 +352,6 @@ into the conversion's own sequence and brought CI back to its half hour.
        with 200 ps steps and a tighter truncation limit; switch and track loaded with arrays held through the
        drivers' resistance.
      - clean-clone ``.ci/run``
-     - The clean-clone .ci/run took 24 minutes on 8 cores (`make test` 1425 s). The spec rows took 168 core-minutes: model_sndr 41 for nine runs, offset_shift 40, offset 39, conversion 26 for three, decision 7, the rest 15. The three faults took 58 s with patch, build and rerun.
+     - The clean-clone ``.ci/run`` took 24.4 minutes on 8 cores (``make test`` 1463 s). The spec rows took 171
+       core-minutes: offset_shift 42, model_sndr 41 for nine runs, offset 39, conversion 25 for three, decision
+       7, the rest 17. The three faults took 72 s with patch, build and rerun.
