@@ -38,7 +38,7 @@ vinputn inn_source 0 pwl(0 {vcm - level(7, -1)/2}
 * saved nodes
 .save v(vdd) v(vref_source) v(vref) v(inp_source) v(inn_source) v(clk) v(done)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-+ v(xadc.sample) v(xadc.clkc) v(xadc.dp6) v(xadc.dn6)
++ v(xadc.sample) v(xadc.clkc) v(xadc.dp6) v(xadc.dn6) v(xadc.dec)
 
 * control
 .control

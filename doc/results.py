@@ -26,6 +26,8 @@ SECTIONS = {
         ("analog_power", "", "Analog power at 10 MS/s, VREF included", "150", "max", "uW", EXTRACTED),
         ("dac_delay", "", "CLK to the MSB driver input", "1.17", "max", "ns", EXTRACTED),
         ("vref_droop", "", "VREF droop at an evaluation", "0.25", "max", "LSB", EXTRACTED),
+        ("dec_setup_margin", "", "Latest DEC before the CLK edge that takes it, less the routed logic's setup time",
+         "0", "min", "ns", EXTRACTED),
     ],
     "Comparator": [
         ("offset_sigma", "vcm=0.6", "Offset sigma at Vcm 0.6 V, floating plates, 30 samples, untrimmed", "6", "max",
@@ -42,10 +44,10 @@ SECTIONS = {
          "extracted"),
         ("decision_time", "", "Decision time 1 mV beyond the offset, floating plates, worst of 30 samples", "3", "max", "ns",
          "extracted"),
-        ("energy_ratio", "vcm=0.6", "Energy per decision over the held-open variant's, Vcm 0.6 V", "0.75", "max", "",
-         "extracted"),
-        ("energy_ratio", "vcm=0.15", "Energy per decision over the held-open variant's, Vcm 0.15 V", "0.75", "max",
-         "", "extracted"),
+        ("energy_ratio", "vcm=0.6", "Energy per decision over the held-open variant's, Vcm 0.6 V, floating plates, "
+         "worst of 200, 20 and 1 mV about the trip", "0.75", "max", "", "extracted"),
+        ("energy_ratio", "vcm=0.15", "Energy per decision over the held-open variant's, Vcm 0.15 V, floating plates, "
+         "worst of 200, 20 and 1 mV about the trip", "0.75", "max", "", "extracted"),
         ("noise", "vcm=0.6", "Input-referred noise at Vcm 0.6 V, .noise estimate", "1.5", "max", "mV rms",
          "extracted"),
         ("noise", "vcm=0.15", "Input-referred noise at Vcm 0.15 V, .noise estimate", "1.5", "max", "mV rms",

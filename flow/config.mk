@@ -12,8 +12,8 @@ export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.55
 
 # no mux2 cells
-# DEC reaches the registers late in the cycle (half a period, the decision limit and the comparator's latch),
-# and at ss a mux2 adds up to 0.64 ns on its way into DATA[0]. Without them the enable becomes NAND logic.
+# At ss a mux2 takes up to 0.64 ns, which no register enable on DEC's late path can spare, so enables
+# become NAND logic.
 export DONT_USE_CELLS = sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__mux2_8
 
 # slow and fast corners
@@ -23,7 +23,9 @@ LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export SETUP_SLACK_MARGIN = 0.1
+# Repair aims at 0.4 ns of setup slack, more than it can reach on DEC, so that it keeps working on DEC's
+# path after the constraint is met: every picosecond there is time that the comparator gets at slow.
+export SETUP_SLACK_MARGIN = 0.4
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 

@@ -18,7 +18,8 @@ TONE_DBFS = -1
 
 CONVERSIONS = 10
 CONVERSION = re.compile(r"^conversion (\d+) code (\d+) ideal (\d+) error (\d+) input_v (\S+)$")
-DECK_FIGURES = ("worst_error_lsb", "dac_delay_ns", "vref_droop_lsb")
+DECK_FIGURES = ("worst_error_lsb", "dac_delay_ns", "vref_droop_lsb", "clock_gate_ns", "dec_before_edge_ns",
+                "dec_setup_margin_ns")
 
 # slow ramp for the DNL: 32 conversions an LSB over 272 LSB, which covers full scale with 8 LSB to spare
 RAMP_VOLTS = 1.275

@@ -29,6 +29,16 @@ module sar_logic (
     logic [6:0] active;
     logic       returning;
 
+    // DEC is the one late input. Each register that takes it sees it through one o21ai,
+    // D = ~((idle | dec) & free), where free is low while the register keeps its own value. The terms are
+    // kept as nets, because synthesis would otherwise fold them into gates further down DEC's path.
+    (* keep *) logic       dec_n;
+    (* keep *) logic       waiting;
+    (* keep *) logic [6:0] idle;
+    (* keep *) logic [6:0] free_p;
+    (* keep *) logic [6:0] free_n;
+    (* keep *) logic       free_0;
+
     // reset synchronizer
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) reset_sync <= 2'b00;
@@ -37,6 +47,16 @@ module sar_logic (
 
     assign run_n = reset_sync[1];
     assign next_cycle = (cycle == 4'(LAST_CYCLE)) ? 4'd0 : cycle + 4'd1;
+
+    // DEC register terms
+    // No group is active while the array returns, so a DAC bit is kept exactly when it is idle and the
+    // array does not return.
+    assign dec_n   = ~DEC;
+    assign waiting = ~returning;
+    assign idle    = ~active;
+    assign free_p  = ~(DACP & {7{waiting}});
+    assign free_n  = ~(DACN & {7{waiting}});
+    assign free_0  = ~(DATA[0] & waiting);
 
     // cycle counter and outputs
     always_ff @(posedge CLK or negedge run_n) begin
@@ -69,14 +89,10 @@ module sar_logic (
             // Edge 4 grounds group 6 and edge 10 group 0. DACP keeps the first seven decisions,
             // since a group goes to ground on the P side exactly when DEC was 1.
             // At the last decision the array goes back to VREF while the top plates float.
-            if (returning) begin
-                DACP <= 7'd0;
-                DACN <= 7'd0;
-                DATA <= {DACP, DEC};
-            end else begin
-                DACP <= DACP | (active & {7{DEC}});
-                DACN <= DACN | (active & {7{~DEC}});
-            end
+            DACP    <= ~((idle | {7{dec_n}}) & free_p);  // DACP | (active & DEC), cleared at the return
+            DACN    <= ~((idle | {7{DEC}}) & free_n);    // DACN | (active & ~DEC), cleared at the return
+            DATA[0] <= ~((waiting | dec_n) & free_0);    // DEC at the return, otherwise held
+            if (returning) DATA[7:1] <= DACP;
         end
     end
 

@@ -35,10 +35,11 @@ def test_deck_log_known_answer():
     assert [code for _, _, code in rows] == [6, 34, 59, 88, 96, 144, 191, 196, 221, 249]
     assert [ideal for _, ideal, _ in rows] == [6, 34, 59, 88, 95, 144, 191, 196, 221, 249]
     assert rows[0][0] == pytest.approx(-1.13672) and rows[9][0] == pytest.approx(1.13672)
-    assert printed == {"worst_error_lsb": 1, "dac_delay_ns": 0.79, "vref_droop_lsb": 0.031}
+    assert printed == {"worst_error_lsb": 1, "dac_delay_ns": 0.79, "vref_droop_lsb": 0.031, "clock_gate_ns": 0.304,
+                       "dec_before_edge_ns": 0.912, "dec_setup_margin_ns": 0.348}
 
 
-@pytest.mark.parametrize("change", ["missing", "garbled", "eleven", "twice", "failed", "no_figure"])
+@pytest.mark.parametrize("change", ["missing", "garbled", "eleven", "twice", "failed", "no_figure", "no_margin"])
 def test_deck_log_broken_fails(change):
     lines = deck_log().splitlines()
     fifth = next(index for index, line in enumerate(lines) if line.startswith("conversion 5 "))
@@ -52,8 +53,10 @@ def test_deck_log_broken_fails(change):
         lines.insert(fifth, lines[fifth])
     elif change == "failed":
         lines.append("1 measurements failed, so no figure is printed")
-    else:
+    elif change == "no_figure":
         lines = [line for line in lines if not line.startswith("dac_delay_ns")]
+    else:
+        lines = [line for line in lines if not line.startswith("dec_setup_margin_ns")]
     with pytest.raises(blocks.BlockError):
         model_bench.transistor_conversions("\n".join(lines))
 

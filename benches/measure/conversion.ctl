@@ -1,5 +1,8 @@
 * conversion bench measurement
 
+* how long before the capturing CLK edge DEC must settle, from the routed logic
+.csparam dec_setup={dec_setup}
+
 .control
 let half = 0.5*v(vdd)[0]
 let input = v(inp_source) - v(inn_source)
@@ -77,11 +80,79 @@ repeat 80
 end
 let droop_lsb = droop/lsb
 
+* DEC against the CLK edge that takes it, and the clock gate's delay from the CLK fall to CLKC
+* An evaluation's DEC arrives at its last crossing, which may come after that edge while the comparator
+* resets, so the search runs on to the CLK fall after it or to the next evaluation, whichever is first.
+* An evaluation that leaves DEC where it was has no arrival.
+let dec_before_edge = 1
+let gate = 0
+let arrivals = 0
+* Searches stop at the last evaluation and at DEC's last crossing, so that no measurement runs past them.
+let last_evaluate = -1
+let last_crossing = -1
+meas tran last_evaluate when v(xadc.clkc)=half rise=LAST
+meas tran last_crossing when v(xadc.dec)=half cross=LAST
+let index = 1
+repeat 80
+  let evaluate = -1
+  let edge = -1
+  let close = -1
+  let following = -1
+  let next_index = index + 1
+  meas tran evaluate when v(xadc.clkc)=half rise=$&index
+  meas tran edge when v(clk)=half rise=1 td=$&evaluate
+  meas tran close when v(clk)=half fall=1 td=$&edge
+  if evaluate lt last_evaluate
+    meas tran following when v(xadc.clkc)=half rise=$&next_index
+  end
+  let released = -1
+  meas tran released when v(clk)=half fall=LAST to=$&evaluate
+  if released gt 0 and evaluate - released gt gate
+    let gate = evaluate - released
+  end
+  if following gt evaluate and following lt close
+    let close = following
+  end
+  if evaluate lt 0 or released lt 0 or edge lt evaluate or close lt evaluate
+    let failures = failures + 1
+  else
+    let last = -1
+    let from = evaluate
+    while from lt last_crossing
+      let crossing = -1
+      meas tran crossing when v(xadc.dec)=half cross=1 td=$&from
+      if crossing gt from and crossing lt close
+        let last = crossing
+        let from = crossing + 1p
+      else
+        let from = last_crossing
+      end
+    end
+    if last gt 0
+      let arrivals = arrivals + 1
+      let before = edge - last
+      if before lt dec_before_edge
+        let dec_before_edge = before
+      end
+    end
+  end
+  let index = index + 1
+end
+if arrivals eq 0
+  let failures = failures + 1
+end
+let clock_gate_ns = gate/1n
+let dec_before_edge_ns = dec_before_edge/1n
+let dec_setup_margin_ns = (dec_before_edge - dec_setup)/1n
+
 if failures gt 0
   echo "$&failures measurements failed, so no figure is printed"
 else
   echo "worst_error_lsb = $&worst"
   echo "dac_delay_ns = $&dac_delay"
   echo "vref_droop_lsb = $&droop_lsb"
+  echo "clock_gate_ns = $&clock_gate_ns"
+  echo "dec_before_edge_ns = $&dec_before_edge_ns"
+  echo "dec_setup_margin_ns = $&dec_setup_margin_ns"
 end
 .endc

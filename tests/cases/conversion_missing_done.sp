@@ -15,6 +15,7 @@ vsample sample ground pwl(0 0 2n 0 2.1n 1.8 6n 1.8 6.1n 0)
 vdn6 dn6 ground pwl(0 0 3n 0 3.1n 1.8 4n 1.8 4.1n 0)
 vdp6 dp6 ground pwl(0 0 9.5n 0 9.6n 1.8 15n 1.8 15.1n 0)
 vclkc clkc ground pulse(0 1.8 20n 0.1n 0.1n 0.9n 2n 80)
+vdec dec ground pulse(0 1.8 20.5n 0.1n 0.1n 1.9n 4n 40)
 .ends
 xadc 0 stand_in
 

@@ -3,6 +3,9 @@ conversion measurement with the larger code error and droop early
 * expect worst_error_lsb 3 0.01
 * expect dac_delay_ns 0.5 0.005
 * expect vref_droop_lsb 0.5 0.005
+* expect clock_gate_ns 3 0.005
+* expect dec_before_edge_ns 0.5 0.005
+* expect dec_setup_margin_ns 0.25 0.005
 
 * shared inputs, DONE pulses, codes, clock and VREF
 .param ndone=10 code1=30 code7=196 droop10=0.5 droop70=0.25
@@ -14,6 +17,7 @@ vsample sample ground pwl(0 0 2n 0 2.1n 1.8 6n 1.8 6.1n 0)
 vdn6 dn6 ground pwl(0 0 3n 0 3.1n 1.8 4n 1.8 4.1n 0)
 vdp6 dp6 ground pwl(0 0 9.5n 0 9.6n 1.8 15n 1.8 15.1n 0)
 vclkc clkc ground pulse(0 1.8 20n 0.1n 0.1n 0.9n 2n 80)
+vdec dec ground pulse(0 1.8 20.5n 0.1n 0.1n 1.9n 4n 40)
 .ends
 xadc 0 stand_in
 

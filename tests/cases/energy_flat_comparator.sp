@@ -1,39 +1,25 @@
-energy case: flat 100 uA on the comparator supply
+energy case: no charge from the comparator's supply in the small group
 
-* expect_absent comparator_fj
-* expect_absent open_fj
 * expect_absent energy_ratio
-* expect_said no switching charge on a supply, so no energy is printed
-* expect o1_cm_stop_v 0.17968 0.002
+* expect_absent comparator_fj
+* expect_said no supply charge in the small group
 
-* parameters
-.param vdd=1.8
-.param tclk=8.333n tfirst=2n
-.csparam tclk={tclk}
-.csparam tfirst={tfirst}
-.csparam vsup={vdd}
+.param stuck_a=0 stuck_b=0 single_stop=0
+.include common/energy_signals.spice
 
-* supplies, a flat load on one and pulses on the other
+* supply currents, one 1 ns pulse in each evaluation of a group: 100 uA are 180 fJ at 1.8 V
+IALARGE vdda 0 pulse(0 100u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IAMEDIUM vdda 0 pulse(0 120u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IASMALL vdda 0 pulse(0 0 {tevaluate(11)} 100p 100p 900p {tclk} 4)
+IBLARGE vddb 0 pulse(0 200u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IBMEDIUM vddb 0 pulse(0 200u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IBSMALL vddb 0 pulse(0 200u {tevaluate(11)} 100p 100p 900p {tclk} 4)
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
-RA vdda 0 18k
-IB vddb 0 PULSE(0 200u {tfirst} 100p 100p 900p {tclk})
-
-* comparator stand-in, O1 ramps at 10 mV/ns and 4 mV/ns
-.subckt core
-VO1P o1p 0 PWL(0 0 100n 1)
-VO1N o1n 0 PWL(0 0.2 100n 0.6)
-.ends
-.subckt standin
-VSTOP stop 0 PULSE(0 {vdd} {tfirst+1n} 100p 100p 1n {tclk})
-xcore core
-.ends
-xa standin
 
 .control
 set num_threads=1
-let tstop = tfirst + 7*tclk
-tran 10p $&tstop
+tran 10p 131n
 .endc
 
 .include ../../benches/measure/energy.ctl

@@ -1,38 +1,30 @@
-energy case: 100 fC and 200 fC per decision from the two supplies
+energy case: 100, 120 and 140 fC a decision against 200 fC, the small group worst
 
-* expect comparator_fj 180 2
-* expect open_fj 360 4
-* expect energy_ratio 0.5 0.005
-* expect o1_cm_stop_v 0.17968 0.002
+* expect energy_ratio_large 0.5 0.005
+* expect energy_ratio_medium 0.6 0.005
+* expect energy_ratio_small 0.7 0.005
+* expect comparator_fj 252 2
+* expect open_fj 360 3
+* expect energy_ratio 0.7 0.005
+* O1 at 10 mV/ns and 5 mV/ns, read at the STOP rise of evaluation 11, 97.88 ns
+* expect o1_cm_stop_v 0.8341 0.002
 
-* parameters
-.param vdd=1.8
-.param tclk=8.333n tfirst=2n
-.csparam tclk={tclk}
-.csparam tfirst={tfirst}
-.csparam vsup={vdd}
+.param stuck_a=0 stuck_b=0 single_stop=0
+.include common/energy_signals.spice
 
-* supplies, one 1 ns current pulse a clock
+* supply currents, one 1 ns pulse in each evaluation of a group: 100 uA are 180 fJ at 1.8 V
+IALARGE vdda 0 pulse(0 100u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IAMEDIUM vdda 0 pulse(0 120u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IASMALL vdda 0 pulse(0 140u {tevaluate(11)} 100p 100p 900p {tclk} 4)
+IBLARGE vddb 0 pulse(0 200u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IBMEDIUM vddb 0 pulse(0 200u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IBSMALL vddb 0 pulse(0 200u {tevaluate(11)} 100p 100p 900p {tclk} 4)
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
-IA vdda 0 PULSE(0 100u {tfirst} 100p 100p 900p {tclk})
-IB vddb 0 PULSE(0 200u {tfirst} 100p 100p 900p {tclk})
-
-* comparator stand-in, O1 ramps at 10 mV/ns and 4 mV/ns
-.subckt core
-VO1P o1p 0 PWL(0 0 100n 1)
-VO1N o1n 0 PWL(0 0.2 100n 0.6)
-.ends
-.subckt standin
-VSTOP stop 0 PULSE(0 {vdd} {tfirst+1n} 100p 100p 1n {tclk})
-xcore core
-.ends
-xa standin
 
 .control
 set num_threads=1
-let tstop = tfirst + 7*tclk
-tran 10p $&tstop
+tran 10p 131n
 .endc
 
 .include ../../benches/measure/energy.ctl

@@ -1,39 +1,25 @@
 energy case: a single cut-off
 
-* expect comparator_fj 180 2
-* expect open_fj 360 4
-* expect energy_ratio 0.5 0.005
+* expect energy_ratio 0.7 0.005
 * expect_absent o1_cm_stop_v
-* expect_said no second cut-off, so no O1 common mode is printed
+* expect_said no cut-off in evaluation 11, so no O1 common mode is printed
 
-* parameters
-.param vdd=1.8
-.param tclk=8.333n tfirst=2n
-.csparam tclk={tclk}
-.csparam tfirst={tfirst}
-.csparam vsup={vdd}
+.param stuck_a=0 stuck_b=0 single_stop=1
+.include common/energy_signals.spice
 
-* supplies, one 1 ns current pulse a clock
+* supply currents, one 1 ns pulse in each evaluation of a group: 100 uA are 180 fJ at 1.8 V
+IALARGE vdda 0 pulse(0 100u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IAMEDIUM vdda 0 pulse(0 120u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IASMALL vdda 0 pulse(0 140u {tevaluate(11)} 100p 100p 900p {tclk} 4)
+IBLARGE vddb 0 pulse(0 200u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IBMEDIUM vddb 0 pulse(0 200u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IBSMALL vddb 0 pulse(0 200u {tevaluate(11)} 100p 100p 900p {tclk} 4)
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
-IA vdda 0 PULSE(0 100u {tfirst} 100p 100p 900p {tclk})
-IB vddb 0 PULSE(0 200u {tfirst} 100p 100p 900p {tclk})
-
-* comparator stand-in, STOP pulses once
-.subckt core
-VO1P o1p 0 PWL(0 0 100n 1)
-VO1N o1n 0 PWL(0 0.2 100n 0.6)
-.ends
-.subckt standin
-VSTOP stop 0 PWL(0 0 {tfirst+1n} 0 {tfirst+1.1n} {vdd} {tfirst+2.1n} {vdd} {tfirst+2.2n} 0)
-xcore core
-.ends
-xa standin
 
 .control
 set num_threads=1
-let tstop = tfirst + 7*tclk
-tran 10p $&tstop
+tran 10p 131n
 .endc
 
 .include ../../benches/measure/energy.ctl

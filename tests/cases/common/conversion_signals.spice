@@ -4,6 +4,8 @@
 * evaluations 10 and 70), and brings its own stand-in converter.
 
 .param vdd=1.8 vref=1.2 vcm=0.6
+* setup time that the routed logic asks of DEC
+.param dec_setup=0.25n
 .param lsb={2*vref/256}
 .func vid(code) {(code - 127.5)*lsb}
 .func tdone(m) {10n + 20n*m}

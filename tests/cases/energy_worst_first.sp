@@ -1,0 +1,29 @@
+energy case: 140, 120 and 100 fC a decision against 200 fC, the large group worst
+
+* expect energy_ratio_large 0.7 0.005
+* expect energy_ratio_medium 0.6 0.005
+* expect energy_ratio_small 0.5 0.005
+* expect comparator_fj 252 2
+* expect open_fj 360 3
+* expect energy_ratio 0.7 0.005
+
+.param stuck_a=0 stuck_b=0 single_stop=0
+.include common/energy_signals.spice
+
+* supply currents, one 1 ns pulse in each evaluation of a group: 100 uA are 180 fJ at 1.8 V
+IALARGE vdda 0 pulse(0 140u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IAMEDIUM vdda 0 pulse(0 120u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IASMALL vdda 0 pulse(0 100u {tevaluate(11)} 100p 100p 900p {tclk} 4)
+IBLARGE vddb 0 pulse(0 200u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IBMEDIUM vddb 0 pulse(0 200u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IBSMALL vddb 0 pulse(0 200u {tevaluate(11)} 100p 100p 900p {tclk} 4)
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+
+.control
+set num_threads=1
+tran 10p 131n
+.endc
+
+.include ../../benches/measure/energy.ctl
+.end

@@ -206,6 +206,32 @@ cuts 0.02 ns earlier at slow and takes the floating decision time of the same fo
 against 3 ns. It has not been run on the offset rows at 30 samples, nor through DRC and LVS, so the cells keep the
 landed timer and the row stays open.
 
+**Energy ratio over 0.75 on floating plates near the trip, not fixed yet.** The energy bench drove each input
+through 100 ohm onto a fixed 4 pF, clocked CLKC from a buf_2 and centred its inputs on zero, and read 0.745 at tt and
+Vcm 0.6 V. It now samples the inputs through sample_switch onto held arrays in every high phase and releases them
+0.5 ns before the CLK fall, clocks each comparator through the converter's nor2b_2 gate, searches the comparator's trip
+on the same fixture, and takes the ratio over groups of four decisions of alternate sign at 200, 20 and 1 mV about
+that trip. The worst group sets the figure. On the cells of commit 7e44512 the groups read 0.753, 0.751 and 0.772 at
+Vcm 0.6 V and 0.670, 0.668 and 0.688 at 0.15 V (`signoff sim` of the bench at tt).
+
+A copy of the bench with a supply for each part (tt, Vcm 0.6 V) split a decision as follows, comparator against
+held-open variant: clock buffer 89 and 90 fJ, core 644 and 1290 fJ at 200 mV but 659 and 1308 fJ at 1 mV, timer 296 fJ,
+latch input buffers 24 and 24 fJ at 200 mV but 36 and 25 fJ at 1 mV, decision latch 20 and 20 fJ at 200 mV but 20 and
+0 fJ at 1 mV. Near the trip the core's outputs hang near mid-rail, so the comparator pays about 27 fJ more in its latch
+and the buffers behind it, and the held-open variant, whose own trip lies more than 1 mV away, does not flip its
+latch. Each attempt ran `energy --corner tt` and `decision --corner slow`:
+
+| Attempt | Change | Ratio at Vcm 0.6 / 0.15 V | Decision time at slow |
+|---|---|---|---|
+| 1 | latch inputs through nor2_1 gates wired as inverters into a NOR set-reset latch, in both variants | 0.769 / 0.685 | 3.216 ns, 30 samples (3.034 ns before) |
+| 2 | as 1 with inv_1 inputs and a nor2_2 driving DEC | 0.774 at 0.6 V | 3.037 ns, 30 samples |
+| 3 | as 1 with the nor2_1 on the schematic, kick MIM 2.4 x 2.4 um | 0.756 / 0.672 | 3.077 ns, worst of 4 samples (2.974 ns before); cut-off timing 0.860 at fast (0.871 before) |
+| 4 | as 3 with a kick MIM of 2.1 x 2.1 um | 0.748 / 0.662 | 3.373 ns, worst of 4 samples |
+
+Attempts 1 to 3 do not meet the row, and attempt 4, which does, slows the decision at slow by 13 %, more than the
+tenth that a listed miss may lose. The kick sets the latch's drive after the cut at slow, so the energy it costs is
+the decision time it buys. The cells keep their sizes and the row stays open.
+
 ## Sampling switch and DAC
 
 **Slower switch gate edges broke the hold.** Gate-drive inverters at L = 0.6 um cut the channel charge from 59.7 to
@@ -326,6 +352,33 @@ to 1.894 ns, with every conversion at slow still exact. CLK now presents about 1
 After attempt 4 the converter's own part (the bridges and the buf_8) takes about 0.46 ns, so the logic would have
 to answer within about 0.7 ns of its pin at slow. The dfrtp_1 clock to Q alone is 0.95 ns there. No flow setting
 can meet the row, which needs a change to the DAC path itself.
+
+**DEC reached the logic after its setup time at slow, not fixed yet.** DEC's input delay was half a period, the
+3 ns decision limit and 0.25 ns for the set-reset latch, counted from the CLK pin. The decision limit is timed from
+CLKC, which the clock gate raised 0.48 ns after the CLK fall at slow, and already holds the latch. Counted from the
+pin through the gate, the routed logic had -0.127 ns of setup slack at slow. The conversion bench takes DEC through
+d_cosim, which has no setup time, so the codes did not show it. The bench now reads each evaluation's last DEC
+crossing against the CLK edge that takes it, less the routed logic's setup time on DEC from the flow's own report
+(row dec_setup_margin). On the circuits of commit 7e44512 it read -1.035 ns at slow: DEC settled 0.222 ns after the
+edge in decision 6 of the level a quarter LSB below code 60, and the logic needed it 0.813 ns before. Each attempt
+ran a copy of the conversion deck at slow that also saved the latch inputs (nominal, extracted comparator):
+
+| Attempt | Change | Setup time on DEC | CLK fall to CLKC | Latest DEC before its edge | Margin |
+|---|---|---|---|---|---|
+| before | | 0.813 ns | 0.479 ns | -0.222 ns | -1.035 ns |
+| 1 | each register gets DEC through one o21ai whose other terms synthesis keeps as nets, and repair aims at 0.4 ns of setup slack | 0.564 ns | 0.479 ns | -0.222 ns, not rerun (the logic's own delay moved by 17 ps) | -0.786 ns |
+| 2 | as 1, the clock gate a nor2b_2 | 0.564 ns | 0.304 ns | 0.054 ns | -0.510 ns |
+| 3 | as 2, the comparator's clock buffer a buf_4 | 0.564 ns | 0.313 ns | 0.115 ns | -0.449 ns |
+| 4 | as 2, the latch inputs through nor2_1 gates into a NOR set-reset latch | 0.564 ns | 0.305 ns | 0.210 ns | -0.354 ns |
+
+Attempts 1 and 2 are kept. With DEC's input delay counted through the gate the routed logic has 0.29 ns of setup
+slack at slow, and the nor2b_2 costs 0.9 uW at tt. Attempt 3 puts a larger buffer in both comparator variants for
+0.06 ns, which raises the energy ratio, and attempt 4 slowed the decision bench at slow from 3.034 to 3.216 ns (the
+energy ratio entry in the comparator section), so neither is kept. In every attempt the latest DEC belongs to a
+decision whose residue lies at the comparator's trip: decision 6 of code 60's level, decision 8 of code 6's and
+decision 3 of code 96's, each a quarter LSB below its transition, which the transistors read a code high or flip
+between runs. Near its trip the latch regenerates from almost nothing, so such a decision can take any time. The
+row stays open at slow; tt and fast keep more than 1.8 ns.
 
 ## Layout
 
