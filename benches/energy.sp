@@ -23,10 +23,12 @@ energy bench: comparator against its held-open variant, deciding on floating pla
 .param trip=0
 * input of evaluation 0, which the trip search sets; its floating-plate search also sets vdriven, unused here
 .param vid=0 vdriven=0
-* inputs of evaluations 1 to 14 about the trip: for each of 200, 20 and 1 mV, four decisions of alternate
+* inputs of evaluations 1 to 14 about the trip: for each of 1, 20 and 200 mV, four decisions of alternate
 * sign, each group after a warm-up of the other sign
-.param d1=-0.2 d2=0.2 d3=-0.2 d4=0.2 d5=-0.02 d6=0.02 d7=-0.02 d8=0.02 d9=-0.02
-+ d10=0.001 d11=-0.001 d12=0.001 d13=-0.001 d14=0.001
+* The 1 mV group comes first, right after the search, so that its decisions follow inputs of the same size as
+* the search's.
+.param d1=-0.001 d2=0.001 d3=-0.001 d4=0.001 d5=0.02 d6=-0.02 d7=0.02 d8=-0.02 d9=0.02
++ d10=0.2 d11=-0.2 d12=0.2 d13=-0.2 d14=0.2
 * warm-up input about the trip, and the input of evaluation k from 1 to 14
 .param warm=0.001
 .func input(k) {trip*1m + d1*(k == 1) + d2*(k == 2) + d3*(k == 3) + d4*(k == 4) + d5*(k == 5) + d6*(k == 6)
@@ -34,6 +36,11 @@ energy bench: comparator against its held-open variant, deciding on floating pla
 + + d14*(k == 14)}
 * input change at the CLK rise before evaluation k, sampled until just before the CLK fall
 .func tchange(k) {teval + (k - 0.5)*tclk}
+
+* options
+* The trip searches take steps of up to 200 ps, which need a tighter truncation-error limit, as in the
+* floating-plate fixture: without it the trip at Vcm 0.15 V read 3 mV off the one that the energy run met.
+.options trtol=0.5
 
 * supplies
 * Each comparator has its own supply. Clock gates, switches, buffers and loads run from VDDX.
@@ -44,12 +51,12 @@ VSS vss 0 0
 VREFSRC vref_source 0 {vref}
 RREF vref_source vref {rref}
 
-* clock as in the converter: the bench clock through a clkbuf_4, a nor2b_2 gate for each comparator with
+* clock as in the converter: the bench clock through a clkbuf_4, a nor2b_1 gate for each comparator with
 * CMP_EN held high, and 10 fF of wire
 VCK clock_source 0 pulse(0 {vdd} 1n {tedge} {tedge} {tclk/2 - tedge} {tclk})
 XCKDRIVER clock_source vss vss vddx vddx clk sky130_fd_sc_hd__clkbuf_4
-XGATEA clk vddx vss vss vddx vddx clkca sky130_fd_sc_hd__nor2b_2
-XGATEB clk vddx vss vss vddx vddx clkcb sky130_fd_sc_hd__nor2b_2
+XGATEA clk vddx vss vss vddx vddx clkca sky130_fd_sc_hd__nor2b_1
+XGATEB clk vddx vss vss vddx vddx clkcb sky130_fd_sc_hd__nor2b_1
 CWIREA clkca vss 10f
 CWIREB clkcb vss 10f
 
@@ -70,11 +77,11 @@ CWIREBOOSTA boosta vss 30f
 CWIREBOOSTB boostb vss 30f
 
 * inputs through the source impedance, one for each comparator
-VIP srcp 0 pwl(0 {vcm + (trip*1m + warm)/2}
-+ {tchange(-3)} {vcm + (trip*1m + warm)/2} {tchange(-3) + tedge} {vcm + (trip*1m - warm)/2}
-+ {tchange(-2)} {vcm + (trip*1m - warm)/2} {tchange(-2) + tedge} {vcm + (trip*1m + warm)/2}
-+ {tchange(-1)} {vcm + (trip*1m + warm)/2} {tchange(-1) + tedge} {vcm + (trip*1m - warm)/2}
-+ {tchange(0)} {vcm + (trip*1m - warm)/2} {tchange(0) + tedge} {vcm + (vid)/2}
+VIP srcp 0 pwl(0 {vcm + (trip*1m - warm)/2}
++ {tchange(-3)} {vcm + (trip*1m - warm)/2} {tchange(-3) + tedge} {vcm + (trip*1m + warm)/2}
++ {tchange(-2)} {vcm + (trip*1m + warm)/2} {tchange(-2) + tedge} {vcm + (trip*1m - warm)/2}
++ {tchange(-1)} {vcm + (trip*1m - warm)/2} {tchange(-1) + tedge} {vcm + (trip*1m + warm)/2}
++ {tchange(0)} {vcm + (trip*1m + warm)/2} {tchange(0) + tedge} {vcm + (vid)/2}
 + {tchange(1)} {vcm + (vid)/2} {tchange(1) + tedge} {vcm + (input(1))/2}
 + {tchange(2)} {vcm + (input(1))/2} {tchange(2) + tedge} {vcm + (input(2))/2}
 + {tchange(3)} {vcm + (input(2))/2} {tchange(3) + tedge} {vcm + (input(3))/2}
@@ -89,11 +96,11 @@ VIP srcp 0 pwl(0 {vcm + (trip*1m + warm)/2}
 + {tchange(12)} {vcm + (input(11))/2} {tchange(12) + tedge} {vcm + (input(12))/2}
 + {tchange(13)} {vcm + (input(12))/2} {tchange(13) + tedge} {vcm + (input(13))/2}
 + {tchange(14)} {vcm + (input(13))/2} {tchange(14) + tedge} {vcm + (input(14))/2})
-VIN srcn 0 pwl(0 {vcm - (trip*1m + warm)/2}
-+ {tchange(-3)} {vcm - (trip*1m + warm)/2} {tchange(-3) + tedge} {vcm - (trip*1m - warm)/2}
-+ {tchange(-2)} {vcm - (trip*1m - warm)/2} {tchange(-2) + tedge} {vcm - (trip*1m + warm)/2}
-+ {tchange(-1)} {vcm - (trip*1m + warm)/2} {tchange(-1) + tedge} {vcm - (trip*1m - warm)/2}
-+ {tchange(0)} {vcm - (trip*1m - warm)/2} {tchange(0) + tedge} {vcm - (vid)/2}
+VIN srcn 0 pwl(0 {vcm - (trip*1m - warm)/2}
++ {tchange(-3)} {vcm - (trip*1m - warm)/2} {tchange(-3) + tedge} {vcm - (trip*1m + warm)/2}
++ {tchange(-2)} {vcm - (trip*1m + warm)/2} {tchange(-2) + tedge} {vcm - (trip*1m - warm)/2}
++ {tchange(-1)} {vcm - (trip*1m - warm)/2} {tchange(-1) + tedge} {vcm - (trip*1m + warm)/2}
++ {tchange(0)} {vcm - (trip*1m + warm)/2} {tchange(0) + tedge} {vcm - (vid)/2}
 + {tchange(1)} {vcm - (vid)/2} {tchange(1) + tedge} {vcm - (input(1))/2}
 + {tchange(2)} {vcm - (input(1))/2} {tchange(2) + tedge} {vcm - (input(2))/2}
 + {tchange(3)} {vcm - (input(2))/2} {tchange(3) + tedge} {vcm - (input(3))/2}
@@ -145,12 +152,12 @@ set driven = 0
 * the comparator's trip on floating plates at evaluation 0, after the warm-ups
 .include $ROOT/benches/measure/floating_offset.ctl
 
-* evaluations 0 to 14 about that trip, evaluation 0 the large group's warm-up
+* evaluations 0 to 14 about that trip, evaluation 0 the 1 mV group's warm-up
 .csparam t_energy={teval + 15*tclk}
 .control
 if $searched
   alterparam trip = $trip
-  let level = $trip*1e-3 + 0.2
+  let level = $trip*1e-3 + 0.001
   alterparam vid = $&level
   reset
   tran 20p $&t_energy

@@ -93,7 +93,7 @@ VCMPEN cmp_en_source 0 pulse(0 {vdd} {t_track + t_sample} {t_edge} {t_edge} {8*t
 RCMPEN cmp_en_source cmp_en_in 100
 XCLOCKBUF clock_in vss vss vdd vdd clock sky130_fd_sc_hd__buf_2
 XCMPENBUF cmp_en_in vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
-XCLOCKGATE clock cmp_en vss vss vdd vdd clkc sky130_fd_sc_hd__nor2b_2
+XCLOCKGATE clock cmp_en vss vss vdd vdd clkc sky130_fd_sc_hd__nor2b_1
 CWIRECLKC clkc vss 10f
 XCMP clkc step_top ron_top dec vdd vss comparator
 XDECBUF dec vss vss vdd vdd decision sky130_fd_sc_hd__buf_1

@@ -22,9 +22,7 @@ xdecap VREF VSS vref_decap
 xresetbuffer RST_N VSS VSS VDD VDD reset_n sky130_fd_sc_hd__buf_1
 xdecisionbuffer dec VSS VSS VDD VDD decision sky130_fd_sc_hd__buf_1
 * CLKC = CMP_EN and not CLK, inverting only the slow CMP_EN
-* Every ps from the CLK fall to CLKC is taken from the decision, so the gate is a nor2b_2: 0.30 ns at slow
-* against 0.48 ns for a nor2b_1, for 0.9 uW more at tt.
-xclockgate CLK cmp_en VSS VSS VDD VDD clkc sky130_fd_sc_hd__nor2b_2
+xclockgate CLK cmp_en VSS VSS VDD VDD clkc sky130_fd_sc_hd__nor2b_1
 
 * SAR logic
 * The bridge levels follow the corner's vdd parameter, which every bench defines. d_cosim delays its

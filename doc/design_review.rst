@@ -42,8 +42,8 @@ First review
      - lvt pair, comparator_open equal to comparator but for a tied STOP and no timer. The lower bound on the O1
        level at STOP is closed in favour of the cut-off timing row (see DR14).
      - energy bench at tt (row energy_ratio), o1_cm_stop_v printed
-     - 0.745 at Vcm 0.6 and 0.661 at 0.15 on the extracted cells (limit 0.75). The stretch ratio of 0.5 is
-       missed.
+     - On floating plates, worst of 200, 20 and 1 mV about the trip: @@E06@@ at Vcm 0.6 V, pending, and @@E015@@
+       at 0.15 V (limit 0.75). The stretch ratio of 0.5 is missed.
    * - DR3
      - The sampling gate has a dead band at slow for inputs between 0.7 and 1.2 V.
      - high
@@ -321,11 +321,11 @@ into the conversion's own sequence and brought CI back to its half hour.
    * - DR26
      - Static timing had DEC arrive at the falling edge, although a decision may take 3 ns.
      - high
-     - DEC's input delay is half a period, the 3 ns decision limit and 0.25 ns for the set-reset latch. The logic
-       decodes the next group and the return a cycle ahead so that DEC passes one gate to each register, and the
-       flow uses no mux2 cell (a mux2_4 into DATA[0] cost 0.64 ns at ss).
-     - logic_flow (row logic_setup)
-     - Setup slack 0.103 ns at slow and hold slack 0.100 ns at fast, no route violation; the slowest clock to output is now 1.504 ns.
+     - DEC's input delay is half a period, the clock gate's 0.31 ns and the 3 ns decision limit. Each register
+       takes DEC through one o21ai.
+     - logic_flow (row logic_setup); conversion bench (row dec_setup_margin)
+     - Setup slack @@SETUP@@ ns at slow. One DEC at slow, at the comparator's trip, settles short of the logic's
+       0.564 ns setup time: pending.
    * - DR27
      - The reset test counted unknown outputs only, so a copy whose BOOST or DONE leaves reset high passed.
      - medium

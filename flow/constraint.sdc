@@ -16,7 +16,7 @@ set_timing_derate -late 1.05
 # 0.32 ns slew of a clkbuf_1 into this pin at slow, slower than the bench's own clock edge.
 set_input_transition 0.32 [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {RST_N DEC}]
-# 2.3 fF covers a buf_1, buf_2, buf_4 or nor2b_2 input at the slow corner, and the MSB buf_8 takes 6.3 fF
+# 2.3 fF covers a buf_1, buf_2, buf_4 or nor2b_1 input at the slow corner, and the MSB buf_8 takes 6.3 fF
 set_load 0.0023 [all_outputs]
 set_load 0.0063 [get_ports {DACP[6] DACN[6]}]
 
@@ -24,11 +24,11 @@ set_load 0.0063 [get_ports {DACP[6] DACN[6]}]
 set_output_delay $half_period -clock clk [get_ports {DACP[*] DACN[*] CMP_EN}]
 set_output_delay -min 0 -clock clk [get_ports {DACP[*] DACN[*] CMP_EN}]
 
-# DEC comes from the comparator within the 3 ns decision limit after CLKC rises, and the nor2b_2 clock gate
-# raises CLKC 0.31 ns after CLK falls at slow (0.304 ns in the conversion bench, ss, 1.62 V, -40 C). The limit is
+# DEC comes from the comparator within the 3 ns decision limit after CLKC rises, and the nor2b_1 clock gate
+# raises CLKC 0.48 ns after CLK falls at slow (0.479 ns in the conversion bench, ss, 1.62 V, -40 C). The limit is
 # timed from CLKC to the comparator's DEC, so it holds the set-reset latch, and the driving cell stands for the
 # decision buffer.
-set clock_gate 0.31
+set clock_gate 0.48
 set decision_limit 3.0
 set_input_delay [expr {$half_period + $clock_gate + $decision_limit}] -clock clk [get_ports DEC]
 

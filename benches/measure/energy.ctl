@@ -14,7 +14,7 @@ set failures = 0
 let worst = -1
 set worst_group = none
 let count = 0
-foreach group large medium small
+foreach group small medium large
   let first = 1 + 5*count
   let count = count + 1
   let tstart = teval + first*tclk - 1e-9
@@ -30,7 +30,7 @@ foreach group large medium small
 
 * DEC crossings in the window
   set names = ( deca decb )
-  if first eq 11
+  if first eq 1
     set names = ( deca )
   end
   foreach name $names
@@ -83,11 +83,11 @@ else
   echo "energy_ratio = $&worst"
 end
 
-* O1 common mode at the cut-off of evaluation 11, the first of the 1 mV group
+* O1 common mode at the cut-off of evaluation 1, the first of the 1 mV group
 let tcut = -1
 let o1p = -1e3
 let o1n = -1e3
-let from = teval + 11*tclk
+let from = teval + tclk
 meas tran tcut when v(xdut.stop)=$&half rise=1 td=$&from
 meas tran o1p find v(xdut.xcore.o1p) at=$&tcut
 meas tran o1n find v(xdut.xcore.o1n) at=$&tcut
@@ -96,6 +96,6 @@ if tcut gt 0 and o1p gt -100 and o1n gt -100
   let o1_cm_stop_v = 0.5*(o1p + o1n)
   echo "o1_cm_stop_v = $&o1_cm_stop_v"
 else
-  echo "no cut-off in evaluation 11, so no O1 common mode is printed"
+  echo "no cut-off in evaluation 1, so no O1 common mode is printed"
 end
 .endc

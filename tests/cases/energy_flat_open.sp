@@ -2,18 +2,18 @@ energy case: no charge from the held-open variant's supply
 
 * expect_absent energy_ratio
 * expect_absent open_fj
-* expect_said no supply charge in the large group
+* expect_said no supply charge in the small group
 
 .param stuck_a=0 stuck_b=0 single_stop=0
 .include common/energy_signals.spice
 
-* supply currents, one 1 ns pulse in each evaluation of a group: 100 uA are 180 fJ at 1.8 V
-IALARGE vdda 0 pulse(0 100u {tevaluate(1)} 100p 100p 900p {tclk} 4)
-IAMEDIUM vdda 0 pulse(0 120u {tevaluate(6)} 100p 100p 900p {tclk} 4)
-IASMALL vdda 0 pulse(0 140u {tevaluate(11)} 100p 100p 900p {tclk} 4)
-IBLARGE vddb 0 pulse(0 0 {tevaluate(1)} 100p 100p 900p {tclk} 4)
-IBMEDIUM vddb 0 pulse(0 0 {tevaluate(6)} 100p 100p 900p {tclk} 4)
-IBSMALL vddb 0 pulse(0 0 {tevaluate(11)} 100p 100p 900p {tclk} 4)
+* supply currents, one 1 ns pulse in each evaluation of the 1, 20 and 200 mV groups: 100 uA are 180 fJ at 1.8 V
+IA1 vdda 0 pulse(0 100u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IA2 vdda 0 pulse(0 120u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IA3 vdda 0 pulse(0 140u {tevaluate(11)} 100p 100p 900p {tclk} 4)
+IB1 vddb 0 pulse(0 0 {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IB2 vddb 0 pulse(0 0 {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IB3 vddb 0 pulse(0 0 {tevaluate(11)} 100p 100p 900p {tclk} 4)
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 

@@ -2,18 +2,18 @@ energy case: a single cut-off
 
 * expect energy_ratio 0.7 0.005
 * expect_absent o1_cm_stop_v
-* expect_said no cut-off in evaluation 11, so no O1 common mode is printed
+* expect_said no cut-off in evaluation 1, so no O1 common mode is printed
 
 .param stuck_a=0 stuck_b=0 single_stop=1
 .include common/energy_signals.spice
 
-* supply currents, one 1 ns pulse in each evaluation of a group: 100 uA are 180 fJ at 1.8 V
-IALARGE vdda 0 pulse(0 100u {tevaluate(1)} 100p 100p 900p {tclk} 4)
-IAMEDIUM vdda 0 pulse(0 120u {tevaluate(6)} 100p 100p 900p {tclk} 4)
-IASMALL vdda 0 pulse(0 140u {tevaluate(11)} 100p 100p 900p {tclk} 4)
-IBLARGE vddb 0 pulse(0 200u {tevaluate(1)} 100p 100p 900p {tclk} 4)
-IBMEDIUM vddb 0 pulse(0 200u {tevaluate(6)} 100p 100p 900p {tclk} 4)
-IBSMALL vddb 0 pulse(0 200u {tevaluate(11)} 100p 100p 900p {tclk} 4)
+* supply currents, one 1 ns pulse in each evaluation of the 1, 20 and 200 mV groups: 100 uA are 180 fJ at 1.8 V
+IA1 vdda 0 pulse(0 100u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IA2 vdda 0 pulse(0 120u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IA3 vdda 0 pulse(0 140u {tevaluate(11)} 100p 100p 900p {tclk} 4)
+IB1 vddb 0 pulse(0 200u {tevaluate(1)} 100p 100p 900p {tclk} 4)
+IB2 vddb 0 pulse(0 200u {tevaluate(6)} 100p 100p 900p {tclk} 4)
+IB3 vddb 0 pulse(0 200u {tevaluate(11)} 100p 100p 900p {tclk} 4)
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 

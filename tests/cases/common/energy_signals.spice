@@ -9,16 +9,16 @@
 .func tevaluate(k) {teval + k*tclk}
 
 * DEC of each comparator, toggling 0.5 ns into every evaluation
-* A stuck DEC never moves (1) or stops after the 20 mV group (2).
+* A stuck DEC never moves (1) or moves only from evaluation 5, after the 1 mV group (2).
 .if (stuck_b == 1)
 VDECB decb 0 0
 .elseif (stuck_b == 2)
-VDECB decb 0 pulse(0 {vdd} {tevaluate(0) + 0.5n} 100p 100p {tclk - 100p} {2*tclk} 5)
+VDECB decb 0 pulse(0 {vdd} {tevaluate(5) + 0.5n} 100p 100p {tclk - 100p} {2*tclk})
 .else
 VDECB decb 0 pulse(0 {vdd} {tevaluate(0) + 0.5n} 100p 100p {tclk - 100p} {2*tclk})
 .endif
 .if (stuck_a == 2)
-VDECA deca 0 pulse(0 {vdd} {tevaluate(0) + 0.5n} 100p 100p {tclk - 100p} {2*tclk} 5)
+VDECA deca 0 pulse(0 {vdd} {tevaluate(5) + 0.5n} 100p 100p {tclk - 100p} {2*tclk})
 .else
 VDECA deca 0 pulse(0 {vdd} {tevaluate(0) + 0.5n} 100p 100p {tclk - 100p} {2*tclk})
 .endif

@@ -33,7 +33,7 @@ clock-to-output delay.
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | VREF | supply | 1.2 V reference, supplies the DAC drivers, decoupled inside the block; source impedance 10 ohm or less |
 | VINP, VINN | analog input | 0 to VREF each, common mode VREF/2 |
-| CLK | input | 120 MHz, about 10 fF (the comparator clock gate, a nor2b_1, and the logic's clkbuf_16 clock root) |
+| CLK | input | 120 MHz, about 12 fF (the comparator clock gate, a nor2b_2, and the logic's clkbuf_16 clock root) |
 | RST_N | input | active low, asserted asynchronously, released on a CLK edge |
 | DATA[7:0] | output | offset binary, code = floor((VINP - VINN) / LSB) + 128, clamped to 0..255 |
 | DONE | output | high for one CLK cycle when DATA changes |
@@ -64,10 +64,12 @@ A conversion takes twelve CLK cycles, and cycle n starts at rising edge n.
 | 4 to 10 | low | evaluates while CLK is low | at each edge the next group of the higher side is grounded |
 | 11 | low | reset | all back to VREF, top plates floating; DATA loads and DONE is high |
 
-The comparator clock is CMP_EN and not CLK, made by one nor2b_1 from the CLK pin, so the comparator evaluates in
-the low half of the clock and the DAC has the high half to settle. A decision latch holds DEC while the comparator resets. A decision that has not
-settled by the end of the low phase leaves the previous DEC in the latch. That only happens when the residue is
-far below one LSB, so the code moves by one LSB at most.
+The comparator clock is CMP_EN and not CLK, made by one nor2b_2 from the CLK pin, so the comparator evaluates in
+the low half of the clock and the DAC has the high half to settle. CLKC rises 0.30 ns after the CLK fall at slow.
+A decision latch holds DEC while the comparator resets, and the logic takes DEC at the next rising edge. A low
+decision that settles after the CLK edge is taken as high, because both latch inputs fall together near balance.
+At slow a decision whose residue lies at the comparator's trip can settle after the routed logic's setup time
+(see Logic).
 
 VREF must come from a source of 10 ohm or less. The block decouples VREF with about 20 pF, and each DAC step
 draws its charge through the unit drivers within the high phase. At slow the MSB step leaves VREF 0.18 LSB low at
@@ -206,22 +208,29 @@ with 6.02 N + 1.76 dB.
 
 ## Logic
 
-sar_logic has 33 registers and 159 cells in all on sky130_fd_sc_hd, placed and routed on a 68 x 68 um die by the
-kit's stock OpenROAD flow (flow/run.sh). One clkbuf_16 at the CLK pin clocks every register. The port constraints
-hold DACP, DACN and CMP_EN to half a cycle after the rising CLK edge. DEC arrives half a cycle, the 3 ns decision
-limit and the comparator's set-reset latch (two nand2_1, 0.25 ns at slow) after the rising edge, which leaves it
-0.92 ns. The group that the next edge grounds and the array's return are therefore decoded a cycle ahead, so DEC
-passes one gate to each register, and the flow uses no mux2 cell. Each corner is timed on its own with the routed parasitics and a 5 % derate:
+sar_logic has 33 registers and @@CELLS@@ cells in all on sky130_fd_sc_hd, placed and routed on a 68 x 68 um die by
+the kit's stock OpenROAD flow (flow/run.sh). One clkbuf_16 at the CLK pin clocks every register. The port constraints
+hold DACP, DACN and CMP_EN to half a cycle after the rising CLK edge. DEC's input delay is counted from the CLK pin:
+half a cycle, 0.31 ns for the clock gate to raise CLKC at slow, and the 3 ns decision limit, which is timed from
+CLKC to DEC and so holds the comparator's set-reset latch. The group that the next edge grounds and the array's
+return are decoded a cycle ahead, and each register that takes DEC sees it through one o21ai (DACP's through an
+inverter first), so the flow uses no mux2 cell. Each corner is timed on its own with the routed parasitics and a 5 %
+derate:
 
 | Figure (`signoff sim signoff/wimsar.toml logic_flow`) | Value |
 |---|---|
 | Detailed-route and antenna violations | 0 |
-| Worst setup slack at slow (ss, 1.60 V, -40 C) | 0.103 ns |
-| Worst hold slack at fast (ff, 1.95 V, -40 C) | 0.100 ns |
-| Slowest clock to output at slow, from the CLK pin (DACP[6]) | 1.50 ns |
+| Worst setup slack at slow (ss, 1.60 V, -40 C) | @@SETUP@@ ns |
+| Worst hold slack at fast (ff, 1.95 V, -40 C) | @@HOLD@@ ns |
+| Setup time on DEC at slow, before the capturing edge at the CLK pin | @@DECSETUP@@ ns |
+| Slowest clock to output at slow, from the CLK pin (DACP[6]) | @@C2Q@@ ns |
 
 The transistor benches delay the logic's outputs in d_cosim by that slowest clock-to-output figure
-(cells/logic_timing.spice, written by the flow script), so the conversions see the routed logic. The logic bench
+(cells/logic_timing.spice, written by the flow script), so the conversions see the routed logic. d_cosim takes DEC
+at the clock edge with no setup time, so the conversion bench reads each decision's last DEC crossing against the
+edge that takes it and holds it to the setup time on DEC from the same file (row dec_setup_margin). At tt and fast
+every DEC settles @@TTFASTBEFORE@@ ns or more before its edge. At slow DEC settles @@SLOWBEFORE@@ in a decision whose residue lies
+at the comparator's trip, so the row misses by @@SLOWMISS@@ ns and stands on signoff/pending. The logic bench
 (`logic_bench`) runs sar_logic against the model with ideal analog parameters over 766 conversions, at every code
 centre and 0.1 LSB either side of every code transition, and checks the codes, the SAMPLE, BOOST and CMP_EN cycles,
 each DAC step's side and DONE. The reset test (`logic_reset`) runs sar_logic alone in Icarus through reset, with a

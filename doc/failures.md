@@ -209,17 +209,21 @@ landed timer and the row stays open.
 **Energy ratio over 0.75 on floating plates near the trip, not fixed yet.** The energy bench drove each input
 through 100 ohm onto a fixed 4 pF, clocked CLKC from a buf_2 and centred its inputs on zero, and read 0.745 at tt and
 Vcm 0.6 V. It now samples the inputs through sample_switch onto held arrays in every high phase and releases them
-0.5 ns before the CLK fall, clocks each comparator through the converter's nor2b_2 gate, searches the comparator's trip
-on the same fixture, and takes the ratio over groups of four decisions of alternate sign at 200, 20 and 1 mV about
-that trip. The worst group sets the figure. On the cells of commit 7e44512 the groups read 0.753, 0.751 and 0.772 at
-Vcm 0.6 V and 0.670, 0.668 and 0.688 at 0.15 V (`signoff sim` of the bench at tt).
+0.5 ns before the CLK fall, clocks each comparator through a nor2b_1 gate as in the converter, searches the
+comparator's trip on the same fixture after four warm-up decisions, and takes the ratio over groups of four decisions
+of alternate sign at 1, 20 and 200 mV about that trip. The worst group sets the figure. Its trip searches first ran
+with the default truncation-error limit, which at Vcm 0.15 V put the trip 3 mV away from the one that the decisions
+met, so that DEC never moved in the 1 mV group; the bench now sets trtol = 0.5 as the floating-plate fixture does. On
+the cells of commit 7e44512 the groups read 0.770, 0.750 and 0.753 at Vcm 0.6 V and 0.687, 0.669 and
+0.670 at 0.15 V, about trips of -2.59 and -3.38 mV (`signoff sim signoff/wimsar.toml energy --corner tt`).
 
-A copy of the bench with a supply for each part (tt, Vcm 0.6 V) split a decision as follows, comparator against
+A copy of an earlier cut of the bench (below) with a supply for each part (tt, Vcm 0.6 V) split a decision as follows, comparator against
 held-open variant: clock buffer 89 and 90 fJ, core 644 and 1290 fJ at 200 mV but 659 and 1308 fJ at 1 mV, timer 296 fJ,
 latch input buffers 24 and 24 fJ at 200 mV but 36 and 25 fJ at 1 mV, decision latch 20 and 20 fJ at 200 mV but 20 and
 0 fJ at 1 mV. Near the trip the core's outputs hang near mid-rail, so the comparator pays about 27 fJ more in its latch
 and the buffers behind it, and the held-open variant, whose own trip lies more than 1 mV away, does not flip its
-latch. Each attempt ran `energy --corner tt` and `decision --corner slow`:
+latch. Each attempt ran `energy --corner tt` and `decision --corner slow` on an earlier cut of the bench (a nor2b_2
+clock gate and the default truncation limit), which read 0.772 and 0.688 on the unchanged cells:
 
 | Attempt | Change | Ratio at Vcm 0.6 / 0.15 V | Decision time at slow |
 |---|---|---|---|
@@ -366,16 +370,18 @@ ran a copy of the conversion deck at slow that also saved the latch inputs (nomi
 | Attempt | Change | Setup time on DEC | CLK fall to CLKC | Latest DEC before its edge | Margin |
 |---|---|---|---|---|---|
 | before | | 0.813 ns | 0.479 ns | -0.222 ns | -1.035 ns |
-| 1 | each register gets DEC through one o21ai whose other terms synthesis keeps as nets, and repair aims at 0.4 ns of setup slack | 0.564 ns | 0.479 ns | -0.222 ns, not rerun (the logic's own delay moved by 17 ps) | -0.786 ns |
+| 1 | each register gets DEC through one o21ai whose other terms synthesis keeps as nets, and repair aims at 0.4 ns of setup slack | 0.564 ns | 0.479 ns | -0.247 ns | -0.811 ns |
 | 2 | as 1, the clock gate a nor2b_2 | 0.564 ns | 0.304 ns | 0.054 ns | -0.510 ns |
 | 3 | as 2, the comparator's clock buffer a buf_4 | 0.564 ns | 0.313 ns | 0.115 ns | -0.449 ns |
 | 4 | as 2, the latch inputs through nor2_1 gates into a NOR set-reset latch | 0.564 ns | 0.305 ns | 0.210 ns | -0.354 ns |
 
-Attempts 1 and 2 are kept. With DEC's input delay counted through the gate the routed logic has 0.29 ns of setup
-slack at slow, and the nor2b_2 costs 0.9 uW at tt. Attempt 3 puts a larger buffer in both comparator variants for
+Attempt 1 is kept. With DEC's input delay counted through the gate the routed logic has 0.12 ns of setup slack at
+slow. Attempt 2 brought DEC 0.28 ns earlier but moved two of the ten levels at slow across their trips, so that the
+model's code differed from the transistors' at two levels instead of one (code_mismatches, met at slow before), and
+cost 0.9 uW at tt, so the gate stays a nor2b_1. Attempt 3 puts a larger buffer in both comparator variants for
 0.06 ns, which raises the energy ratio, and attempt 4 slowed the decision bench at slow from 3.034 to 3.216 ns (the
-energy ratio entry in the comparator section), so neither is kept. In every attempt the latest DEC belongs to a
-decision whose residue lies at the comparator's trip: decision 6 of code 60's level, decision 8 of code 6's and
+energy ratio entry in the comparator section), so neither is kept. In the runs that saved the latch inputs the
+latest DEC belongs to a decision whose residue lies at the comparator's trip: decision 6 of code 60's level, decision 8 of code 6's and
 decision 3 of code 96's, each a quarter LSB below its transition, which the transistors read a code high or flip
 between runs. Near its trip the latch regenerates from almost nothing, so such a decision can take any time. The
 row stays open at slow; tt and fast keep more than 1.8 ns.
