@@ -7,7 +7,7 @@ model. The tables below keep every fault found, with the test or run that covers
 design.
 
 Unless a line says otherwise, a figure comes from ``signoff run signoff/wimsar.toml`` inside ``.ci/run`` on a
-clean clone of commit 9af4a8e, at the specification's corners (tt; slow = ss, 1.62 V, -40 C, resistors and
+clean clone of commit 0021eec, at the specification's corners (tt; slow = ss, 1.62 V, -40 C, resistors and
 capacitors high; fast = ff, 1.98 V, 85 C, low). In those runs comparator_core and cutoff_timer are their C-only
 extractions from the Magic layouts, the kit's standard cells that the benches instantiate are their extracted
 layout, and every other block is its schematic with estimated wire loads. signoff therefore labels a row "on the
@@ -42,7 +42,7 @@ First review
      - lvt pair, comparator_open equal to comparator but for a tied STOP and no timer. The lower bound on the O1
        level at STOP is closed in favour of the cut-off timing row (see DR14).
      - energy bench at tt (row energy_ratio), o1_cm_stop_v printed
-     - On floating plates, worst of 200, 20 and 1 mV about the trip: @@E06@@ at Vcm 0.6 V, pending, and @@E015@@
+     - On floating plates, worst of 200, 20 and 1 mV about the trip: 0.770 at Vcm 0.6 V, pending, and 0.687
        at 0.15 V (limit 0.75). The stretch ratio of 0.5 is missed.
    * - DR3
      - The sampling gate has a dead band at slow for inputs between 0.7 and 1.2 V.
@@ -62,7 +62,8 @@ First review
      - medium
      - The timer fault is aimed at energy_ratio.
      - fault timer_polarity
-     - Caught: the patched copy fails energy_ratio at tt, with ratios of 1.326 and 1.355 (limit 0.75).
+     - Not judged: energy_ratio misses without the fault (DR2), so the fault stands on the pending list. The
+       patched copy reads 1.33 to 1.35 in the 200 and 20 mV groups at both common modes (limit 0.75).
    * - DR6
      - At fast the unit shrinks to about 26 fF, so 45 fF of top-plate parasitic already costs 1.6 LSB at the code
        ends.
@@ -113,8 +114,8 @@ Second review
        DACP, DACN and CMP_EN to half a cycle, and the converter runs delay the logic by its routed clock to output
        at slow (1.43 ns). One clkbuf_16 at the pin clocks every register.
      - conversion bench (row dac_delay, at most 1.17 ns); logic_flow
-     - 1.878 ns at tt, 2.007 at slow, 1.858 at fast with the routed logic (limit 1.17), now that the logic
-       decodes ahead for DEC's timing (1.504 ns clock to output). Not met and listed, with four attempts in
+     - 1.861 ns at tt, 1.991 at slow, 1.841 at fast with the routed logic (limit 1.17), now that the logic
+       decodes ahead for DEC's timing (1.487 ns clock to output). Not met and listed, with four attempts in
        doc/failures.md. The ten conversions stay within 1 LSB at slow.
    * - 2
      - Turning off only the tail lets the input pair join O1P to O1N at low common mode, so latch mismatch
@@ -307,7 +308,7 @@ into the conversion's own sequence and brought CI back to its half hour.
        comparator clock and toggled at 120 MHz with the comparator idle. One nor2b_1 from the CLK pin now makes
        CLKC.
      - power bench at tt (row analog_power), cases power_ramp, power_repeated_low_bits, power_dead_comparator
-     - 148.8 uW at tt (limit 150): VDD 114.9 uW, of which the comparator 87.4 uW (1093 fJ a decision), and VREF 33.9 uW (3.39 pJ a conversion).
+     - 148.8 uW at tt (limit 150): VDD 115.0 uW, of which the comparator 87.4 uW (1093 fJ a decision), and VREF 33.9 uW (3.39 pJ a conversion).
    * - DR25
      - A 10 fF capacitor stood in for the gate cascode's p-well diode, and the boost path's n-well on the boosted
        node had no junction at all.
@@ -321,10 +322,10 @@ into the conversion's own sequence and brought CI back to its half hour.
    * - DR26
      - Static timing had DEC arrive at the falling edge, although a decision may take 3 ns.
      - high
-     - DEC's input delay is half a period, the clock gate's 0.31 ns and the 3 ns decision limit. Each register
+     - DEC's input delay is half a period, the clock gate's 0.48 ns and the 3 ns decision limit. Each register
        takes DEC through one o21ai.
      - logic_flow (row logic_setup); conversion bench (row dec_setup_margin)
-     - Setup slack @@SETUP@@ ns at slow. One DEC at slow, at the comparator's trip, settles short of the logic's
+     - Setup slack 0.123 ns at slow. One DEC at slow, at the comparator's trip, settles short of the logic's
        0.564 ns setup time: pending.
    * - DR27
      - The reset test counted unknown outputs only, so a copy whose BOOST or DONE leaves reset high passed.
@@ -342,7 +343,7 @@ into the conversion's own sequence and brought CI back to its half hour.
        run behind 10 ohm. At slow a copy of dac_settle read the MSB step's droop at the next evaluation as 0.18
        LSB behind 10 ohm and 0.62 LSB behind 20 ohm.
      - conversion bench at every corner (row vref_droop), dac_settle
-     - At most 0.022 LSB at slow behind 10 ohm (limit 0.25); dac_settle at most 0.045 LSB.
+     - At most 0.021 LSB at slow behind 10 ohm (limit 0.25); dac_settle at most 0.045 LSB.
    * - DR29
      - CI took 64 to 121 minutes: model_sndr and the DAC fault reran whole switch and cdac decks, the ten
        conversions ran twice, and the comparator benches ran with 10 ps steps.
@@ -352,6 +353,8 @@ into the conversion's own sequence and brought CI back to its half hour.
        with 200 ps steps and a tighter truncation limit; switch and track loaded with arrays held through the
        drivers' resistance.
      - clean-clone ``.ci/run``
-     - The clean-clone ``.ci/run`` took 24.4 minutes on 8 cores (``make test`` 1463 s). The spec rows took 171
-       core-minutes: offset_shift 42, model_sndr 41 for nine runs, offset 39, conversion 25 for three, decision
-       7, the rest 17. The three faults took 72 s with patch, build and rerun.
+     - The clean-clone ``.ci/run`` took 42.3 minutes on 8 cores (``make test`` 2536 s), over the 30-minute aim, on a
+       machine on which the unchanged model_sndr runs took 1.8 times as long as in the earlier 24.4-minute run
+       (one more simulation ran beside it for 26 minutes). The
+       spec rows took 304 core-minutes: model_sndr 73 for nine runs, offset 66, conversion 65 for three, offset_shift
+       57, decision 14, the rest 30. The three faults took 111 s with patch, build and rerun.

@@ -45,9 +45,9 @@ SECTIONS = {
         ("decision_time", "", "Decision time 1 mV beyond the offset, floating plates, worst of 30 samples", "3", "max", "ns",
          "extracted"),
         ("energy_ratio", "vcm=0.6", "Energy per decision over the held-open variant's, Vcm 0.6 V, floating plates, "
-         "worst of 200, 20 and 1 mV about the trip", "0.75", "max", "", "extracted"),
+         "worst of 1, 20 and 200 mV about the trip", "0.75", "max", "", "extracted"),
         ("energy_ratio", "vcm=0.15", "Energy per decision over the held-open variant's, Vcm 0.15 V, floating plates, "
-         "worst of 200, 20 and 1 mV about the trip", "0.75", "max", "", "extracted"),
+         "worst of 1, 20 and 200 mV about the trip", "0.75", "max", "", "extracted"),
         ("noise", "vcm=0.6", "Input-referred noise at Vcm 0.6 V, .noise estimate", "1.5", "max", "mV rms",
          "extracted"),
         ("noise", "vcm=0.15", "Input-referred noise at Vcm 0.15 V, .noise estimate", "1.5", "max", "mV rms",

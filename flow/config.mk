@@ -32,7 +32,7 @@ export TNS_END_PERCENT = 100
 # clock to output
 # The converter bench takes the slowest clock to output as its d_cosim delay, so we leave the outputs
 # without port buffers (each drives one gate next to the block). TritonCTS puts at most 15 registers on a
-# leaf under a root buffer, so flow/clock_root.tcl places one clkbuf_16 at the CLK pin for all 33 registers
+# leaf under a root buffer, so flow/clock_root.tcl places one clkbuf_16 at the CLK pin for all 41 registers
 # before CTS, and CTS then leaves the net alone. The pin load is simulated on the converter's clkbuf_1.
 export BUFFER_PORTS_ARGS = -inputs
 export PRE_CTS_TCL = $(FLOW_DIR)clock_root.tcl

@@ -33,9 +33,9 @@ only, so a miss of such a row is recorded but binds nothing.
 Every block works at every crossing: each conversion is within 1 LSB, and every row of these benches that binds at
 all corners holds, except the switch stress rows, which miss here by about the same amounts as at the corners
 (signoff/pending). The conversions take DEC through d_cosim, which has no setup time. At slow_cold_passives_low the
-latest DEC settles 0.249 ns before the CLK edge that takes it, short of the routed logic's 0.564 ns setup time, so
-DEC reaches the logic after its setup time there, as at slow (dec_setup_margin -0.315 ns, `signoff sim
-crossings/crossings.toml conversion --corner slow_cold_passives_low` on commit 8e4cc8c). The offset, offset-shift and decision benches, which need mismatch runs, were not run here.
+latest DEC settles 0.015 ns after the CLK edge that takes it, where the routed logic needs it 0.564 ns before, so
+DEC reaches the logic after its setup time there, as at slow (dec_setup_margin -0.579 ns, `signoff sim
+crossings/crossings.toml conversion --corner slow_cold_passives_low` on commit 0021eec). The offset, offset-shift and decision benches, which need mismatch runs, were not run here.
 
 Two figures move outside their limits where the limit does not bind. The energy ratio at Vcm 0.6 V reaches 0.898
 at slow_cold_passives_low, against 0.743 at tt, because low passives shrink the O1 capacitors while the timer,

@@ -378,13 +378,13 @@ ran a copy of the conversion deck at slow that also saved the latch inputs (nomi
 Attempt 1 is kept. With DEC's input delay counted through the gate the routed logic has 0.12 ns of setup slack at
 slow. Attempt 2 brought DEC 0.28 ns earlier but moved two of the ten levels at slow across their trips, so that the
 model's code differed from the transistors' at two levels instead of one (code_mismatches, met at slow before), and
-cost 0.9 uW at tt, so the gate stays a nor2b_1. Attempt 3 puts a larger buffer in both comparator variants for
-0.06 ns, which raises the energy ratio, and attempt 4 slowed the decision bench at slow from 3.034 to 3.216 ns (the
+cost 0.9 uW at tt, so the gate stays a nor2b_1. Attempt 3 puts a larger buffer in both comparator variants for 0.06
+ns, which raises the energy ratio, and attempt 4 slowed the decision bench at slow from 3.034 to 3.216 ns (the
 energy ratio entry in the comparator section), so neither is kept. In the runs that saved the latch inputs the
-latest DEC belongs to a decision whose residue lies at the comparator's trip: decision 6 of code 60's level, decision 8 of code 6's and
-decision 3 of code 96's, each a quarter LSB below its transition, which the transistors read a code high or flip
-between runs. Near its trip the latch regenerates from almost nothing, so such a decision can take any time. The
-row stays open at slow; tt and fast keep more than 1.8 ns.
+latest DEC belongs to a decision whose residue lies at the comparator's trip: decision 6 of code 60's level,
+decision 8 of code 6's and decision 3 of code 96's, each a quarter LSB below its transition, which the transistors
+read a code high or flip between runs. Near its trip the latch regenerates from almost nothing, so such a decision
+can take any time. The row stays open at slow; tt and fast keep more than 1.4 ns.
 
 ## Layout
 
