@@ -38,7 +38,7 @@ energy bench: comparator against its held-open variant, deciding on floating pla
 .func tchange(k) {teval + (k - 0.5)*tclk}
 
 * options
-* The trip searches take steps of up to 200 ps, which need a tighter truncation-error limit, as in the
+* The trip search takes steps of up to 200 ps, which need a tighter truncation-error limit, as in the
 * floating-plate fixture: without it the trip at Vcm 0.15 V read 3 mV off the one that the energy run met.
 .options trtol=0.5
 
@@ -139,7 +139,7 @@ XLOADA deca vss vss vddx vddx decisiona sky130_fd_sc_hd__buf_1
 XLOADB decb vss vss vddx vddx decisionb sky130_fd_sc_hd__buf_1
 
 * saved nodes
-.save i(VDDA) i(VDDB) v(clk) v(deca) v(decb) v(xdut.outp) v(xdut.outn) v(xdut.stop) v(xdut.xcore.o1p)
+.save i(VDDA) i(VDDB) v(deca) v(decb) v(xdut.outp) v(xdut.outn) v(xdut.stop) v(xdut.xcore.o1p)
 + v(xdut.xcore.o1n)
 
 * control
