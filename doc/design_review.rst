@@ -7,7 +7,7 @@ model. The tables below keep every fault found, with the test or run that covers
 design.
 
 Unless a line says otherwise, a figure comes from ``signoff run signoff/wimsar.toml`` inside ``.ci/run`` on a
-clean clone of commit 0021eec, at the specification's corners (tt; slow = ss, 1.62 V, -40 C, resistors and
+clean clone of commit 5f224b9, at the specification's corners (tt; slow = ss, 1.62 V, -40 C, resistors and
 capacitors high; fast = ff, 1.98 V, 85 C, low). In those runs comparator_core and cutoff_timer are their C-only
 extractions from the Magic layouts, the kit's standard cells that the benches instantiate are their extracted
 layout, and every other block is its schematic with estimated wire loads. signoff therefore labels a row "on the
@@ -353,8 +353,7 @@ into the conversion's own sequence and brought CI back to its half hour.
        with 200 ps steps and a tighter truncation limit; switch and track loaded with arrays held through the
        drivers' resistance.
      - clean-clone ``.ci/run``
-     - The clean-clone ``.ci/run`` took 42.3 minutes on 8 cores (``make test`` 2536 s), over the 30-minute aim, on a
-       machine on which the unchanged model_sndr runs took 1.8 times as long as in the earlier 24.4-minute run
-       (one more simulation ran beside it for 26 minutes). The
-       spec rows took 304 core-minutes: model_sndr 73 for nine runs, offset 66, conversion 65 for three, offset_shift
-       57, decision 14, the rest 30. The three faults took 111 s with patch, build and rerun.
+     - The clean-clone ``.ci/run`` took 32.1 minutes on 8 cores (``make test`` 1923 s), a little over the 30-minute
+       aim, on a machine on which the unchanged model_sndr runs took 1.4 times as long as in the earlier 24.4-minute
+       run. The spec rows took 228 core-minutes: model_sndr 57 for nine runs, offset_shift 54, offset 43,
+       conversion 42 for three, decision 8, the rest 24. The three faults took 100 s with patch, build and rerun.
