@@ -374,17 +374,40 @@ ran a copy of the conversion deck at slow that also saved the latch inputs (nomi
 | 2 | as 1, the clock gate a nor2b_2 | 0.564 ns | 0.304 ns | 0.054 ns | -0.510 ns |
 | 3 | as 2, the comparator's clock buffer a buf_4 | 0.564 ns | 0.313 ns | 0.115 ns | -0.449 ns |
 | 4 | as 2, the latch inputs through nor2_1 gates into a NOR set-reset latch | 0.564 ns | 0.305 ns | 0.210 ns | -0.354 ns |
+| 5 | as 1, STOP's drop to the kick capacitors drawn a second time beside the DN link | 0.564 ns | 0.479 ns | 0.367 ns | -0.197 ns |
+| 6 | as 5, the clock gate a nor2b_2 | 0.564 ns | 0.305 ns | 0.630 ns | 0.066 ns |
+| 7 | as 1, STOP's one drop moved outside the VSS shield, the clock gate a nor2b_2 | 0.564 ns | 0.305 ns | 0.381 ns | -0.183 ns |
 
-Attempt 1 is kept. With DEC's input delay counted through the gate the routed logic has 0.12 ns of setup slack at
-slow. Attempt 2 brought DEC 0.28 ns earlier but moved two of the ten levels at slow across their trips, so that the
-model's code differed from the transistors' at two levels instead of one (code_mismatches, met at slow before), and
-cost 0.9 uW at tt, so the gate stays a nor2b_1. Attempt 3 puts a larger buffer in both comparator variants for 0.06
-ns, which raises the energy ratio, and attempt 4 slowed the decision bench at slow from 3.034 to 3.216 ns (the
-energy ratio entry in the comparator section), so neither is kept. In the runs that saved the latch inputs the
-latest DEC belongs to a decision whose residue lies at the comparator's trip: decision 6 of code 60's level,
-decision 8 of code 6's and decision 3 of code 96's, each a quarter LSB below its transition, which the transistors
-read a code high or flip between runs. Near its trip the latch regenerates from almost nothing, so such a decision
-can take any time. The row stays open at slow; tt and fast keep more than 1.4 ns.
+Attempt 1 is kept. Attempt 2 brought DEC 0.28 ns earlier but moved two of the ten levels at slow across their trips,
+so that the model's code differed from the transistors' at two levels instead of one (code_mismatches, met at slow),
+and cost 0.9 uW at tt, so the gate stays a nor2b_1. Attempt 3 puts a larger buffer in both comparator variants for
+0.06 ns, which raises the energy ratio, and attempt 4 slowed the decision bench at slow from 3.034 to 3.216 ns (the
+energy ratio entry in the comparator section), so neither is kept. In the runs that saved the latch inputs the latest
+DEC belongs to a decision whose residue lies at the comparator's trip: decision 6 of code 60's level, decision 8 of
+code 6's and decision 3 of code 96's, each a quarter LSB below its transition, which the transistors read a code high
+or flip between runs. The extracted comparator's offset of about -2.6 mV with mismatch off puts those residues there,
+and it comes from STOP's wire beside the DP link (Layout, systematic offset).
+
+Attempts 5 to 7 take that wire away from DP, each with `conversion --corner slow` and a copy of the deck that saves
+the latch inputs. In attempt 5 the decisions of the levels below codes 60, 7 and 96 meet the setup time with 0.3 ns or
+more, code_mismatches at slow reads 0, and the latest DEC is decision 7 of the level a quarter LSB below code 222,
+3.27 ns after CLKC, but the second STOP drop costs 1.5 uW at tt, and the analog power reads 150.33 uW against 150
+(`power --corner tt`). Attempt 6 meets the row by 0.066 ns, but with the nor2b_2 the analog power reads 151.27 uW.
+Attempt 7 keeps STOP's one drop outside the VSS shield, which costs no power (149.91 uW with the nor2b_2), and gives a
+setup slack of 0.293 ns at slow on the true constraint. Its latest DEC is again decision 7 of code 222's level, 3.43
+ns after CLKC against 3.18 ns in attempt 6, so the row rests on where the trip falls for that one residue of a quarter
+LSB. The DAC state moves the trip through the comparator's kick (the kick bench gives the model 3.0 mV at slow and Vcm
+0.3 V), and near its trip the latch regenerates from almost nothing.
+
+Attempt 7 is not kept either, because the model then no longer follows the transistors at tt. There the transistors
+read all ten levels right, and the model reads the levels below codes 7 and 60 a code high and the level above code
+249 a code low, so that code_mismatches, met at tt with 1, reads 3 (2 at fast, 0 at slow). The same model run on that
+corner's parameters with its kick term scaled by 0.5 or 0.75 reads all ten right, and with no kick three wrong, so the
+model's kick, measured at one DAC state and taken as linear in the grounded share, overstates the trip shift at those
+states. On attempt 7 the other rows read: offset sigma at Vcm 0.005 V 5.98 mV at fast (met, 6.02 before), energy ratio
+0.755 and 0.674 at tt and Vcm 0.6 and 0.15 V, decision time 3.045 ns at slow (30 samples, 6 of 60 values over 3 ns),
+cut-off timing 0.868 at fast and Vcm 0.6 V, and the switch rows unchanged. The row stays open at slow with -0.811 ns
+until the model's kick follows the DAC state; tt and fast keep more than 1.4 ns.
 
 ## Layout
 
@@ -394,6 +417,22 @@ bench, tail held open) then decided +10 mV the wrong way at slow and Vcm 0.15 V,
 signs in 1.1 ns. OUTP and OUTN now run side by side between two VSS shields, and the clock, STOP and tail-gate wires
 reach as far right of the quad as left, so each coupling on O1P and O1N, OUTP and OUTN matches within 0.03 fF
 (`signoff run signoff/comparator_core.toml --only pex`). The same core then decided both signs in 1.3 to 1.4 ns.
+
+**Systematic offset from STOP's wire beside DP, not fixed yet.** With mismatch off the extracted comparator reads -2.6
+mV at tt and Vcm 0.6 V and -5.6 and -6.8 mV at fast and Vcm 0.6 and 0.15 V on floating plates, where its schematic
+reads the search's step (Design review, DR30). STOP's drop to the kick capacitors runs in metal2 at x = 9 um, 1 um
+from the DP link, so the extraction puts 0.81 fF from STOP on DP and 0.15 fF on DN, and STOP's edge at the cut moves
+DP alone. In the converter this offset puts some of the ten conversion levels, each a quarter LSB from a transition,
+at the comparator's trip (Logic interface). Moved to x = 11 um, outside the VSS shield at x = 10 um, the drop leaves
+0.15 fF on DN and 0.17 fF on DP (`signoff run signoff/comparator_core.toml --only drc,lvs,pex`, DRC and LVS clean,
+same area), and with mismatch off (`signoff sim signoff/wimsar.toml offset --corner C --samples 0 --at vcm=V`) the
+offset reads -0.28 and -0.45 mV at tt and Vcm 0.6 and 0.15 V, -0.16 mV at slow and 0.6 V, and -0.69 and -0.89 mV at
+fast and 0.6 and 0.15 V. At fast the mean of 30 samples is then -1.02 and -1.34 mV at 0.6 and 0.15 V, with sigmas of
+5.06 and 5.77 mV. A second drop at x = -9 um, beside the DN link, to mirror the first gave -0.015 mV at tt and Vcm 0.6
+V and -0.16 and -0.28 mV at fast and 0.6 and 0.15 V, but put 3.3 fF more on STOP, and the analog power at tt rose from
+148.84 to 150.33 uW, over its 150 uW limit. The mirrored drop is not landed for its power, and the shielded one
+because with the offset gone the model misreads levels at tt that the transistors read right, so that code_mismatches,
+met there, misses (Logic interface, attempt 7).
 
 **Quad tracks unequal to the tail.** With the drain tracks of the quad ordered DN, DP, TAIL, DP, DN, both DP tracks
 lay next to TAIL, and DP had 8.67 fF to TAIL against 5.91 fF for DN. The order is now DP, DN, TAIL, DP, DN, with
