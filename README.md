@@ -59,35 +59,37 @@ cell alone, and both end SIGNOFF PASS.
 
 ### Run times
 
-The whole of `.ci/run` on that clean clone took 32.1 minutes on 8 cores (`make test` 1923 s) and 228 core-minutes,
-a little over the 30-minute and 200 core-minute aims, with the measurement tests first, then the two drawn cells'
-configurations, then signoff/wimsar.toml. That machine was slower than the one of the earlier 24.4-minute run on
-commit 9af4a8e: the model_sndr runs, whose decks and figures are the same in both, took 1.4 times as long. Each
-bench's core-minutes below are the sums of its runs' lengths in that run (`python3 doc/bench_times.py
-build/signoff/wimsar`), with every core busy:
+The latest clean-clone `.ci/run`, on commit 23c93ca, whose decks, cells and figures are those of 5f224b9 (its values
+file is identical), took 44.5 minutes on 8 cores (`make test` 2665 s) and 319 core-minutes, over the 30-minute and
+200 core-minute aims. The same decks took 32.1 minutes and 228 core-minutes on 5f224b9 a few hours earlier, so the
+machine ran about 1.4 times slower this time (model_sndr 90.1 against 56.7 core-minutes). The measurement tests run
+first, then the two drawn cells' configurations, then signoff/wimsar.toml. Each bench's core-minutes below are the
+sums of its runs' lengths in the 23c93ca run (`python3 doc/bench_times.py build/signoff/wimsar`), with every core
+busy:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| model_sndr | 9 | 56.7 |
-| offset_shift | 90 | 53.6 |
-| offset | 180 | 42.8 |
-| conversion | 3 | 42.3 |
-| decision | 30 | 8.2 |
-| power | 1 | 5.0 |
-| switch | 4 | 4.3 |
-| track | 4 | 3.2 |
-| dac_settle | 3 | 3.0 |
-| energy | 2 | 2.4 |
-| model_dnl | 6 | 2.3 |
-| logic_flow | 1 | 1.8 |
-| cdac | 3 | 1.0 |
-| cutoff | 12 | 0.6 |
+| model_sndr | 9 | 90.1 |
+| conversion | 3 | 66.4 |
+| offset_shift | 90 | 65.3 |
+| offset | 180 | 53.0 |
+| decision | 30 | 9.6 |
+| power | 1 | 8.9 |
+| switch | 4 | 5.0 |
+| dac_settle | 3 | 4.8 |
+| track | 4 | 3.8 |
+| model_dnl | 6 | 3.2 |
+| energy | 2 | 3.1 |
+| cdac | 3 | 2.2 |
+| logic_flow | 1 | 2.0 |
+| cutoff | 12 | 0.9 |
 | noise, logic_bench, logic_reset | 8 | 0.1 |
-| all | 356 | 227.5 |
+| all | 356 | 318.6 |
 
-The three planted faults of signoff/wimsar.toml took 100 s together. A model_sndr or conversion run spends about 5 to
-6 minutes of one core on its block runs there (the sequence and kick benches most of it, the cdac, on-resistance,
-noise and units decks the rest), and a conversion run 8 to 9 more on its ten transistor conversions. The energy bench
+The three planted faults of signoff/wimsar.toml took 124 s together in that run (100 s on 5f224b9). In the 5f224b9
+run a model_sndr or conversion run spent about 5 to 6 minutes of one core on its block runs (the sequence and kick
+benches most of it, the cdac, on-resistance, noise and units decks the rest), and a conversion run 8 to 9 more on its
+ten transistor conversions. The energy bench
 searches the comparator's trip on its floating-plate fixture before its energy run, which takes it from a few seconds
 to about a minute a common mode. Earlier clean-clone runs took 65 and 121 minutes on two machines, before the
 transistor conversions ran once a corner, the model's block runs were cut to what the model reads, the DAC fault
