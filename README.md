@@ -89,9 +89,8 @@ busy:
 The three planted faults of signoff/wimsar.toml took 124 s together in that run (100 s on 5f224b9). In the 5f224b9
 run a model_sndr or conversion run spent about 5 to 6 minutes of one core on its block runs (the sequence and kick
 benches most of it, the cdac, on-resistance, noise and units decks the rest), and a conversion run 8 to 9 more on its
-ten transistor conversions. The energy bench
-searches the comparator's trip on its floating-plate fixture before its energy run, which takes it from a few seconds
-to about a minute a common mode. Earlier clean-clone runs took 65 and 121 minutes on two machines, before the
+ten transistor conversions. The energy bench searches the comparator's trip on its floating-plate fixture before its
+energy run, which takes it from a few seconds to about a minute a common mode. Earlier clean-clone runs took 65 and 121 minutes on two machines, before the
 transistor conversions ran once a corner, the model's block runs were cut to what the model reads, the DAC fault
 moved to a model figure and the floating-plate trials took 200 ps steps (doc/failures.md, Benches).
 

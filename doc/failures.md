@@ -420,19 +420,20 @@ reach as far right of the quad as left, so each coupling on O1P and O1N, OUTP an
 
 **Systematic offset from STOP's wire beside DP, not fixed yet.** With mismatch off the extracted comparator reads -2.6
 mV at tt and Vcm 0.6 V and -5.6 and -6.8 mV at fast and Vcm 0.6 and 0.15 V on floating plates, where its schematic
-reads the search's step (Design review, DR30). STOP's drop to the kick capacitors runs in metal2 at x = 9 um, 1 um
-from the DP link, so the extraction puts 0.81 fF from STOP on DP and 0.15 fF on DN, and STOP's edge at the cut moves
-DP alone. In the converter this offset puts some of the ten conversion levels, each a quarter LSB from a transition,
-at the comparator's trip (Logic interface). Moved to x = 11 um, outside the VSS shield at x = 10 um, the drop leaves
-0.15 fF on DN and 0.17 fF on DP (`signoff run signoff/comparator_core.toml --only drc,lvs,pex`, DRC and LVS clean,
-same area), and with mismatch off (`signoff sim signoff/wimsar.toml offset --corner C --samples 0 --at vcm=V`) the
-offset reads -0.28 and -0.45 mV at tt and Vcm 0.6 and 0.15 V, -0.16 mV at slow and 0.6 V, and -0.69 and -0.89 mV at
-fast and 0.6 and 0.15 V. At fast the mean of 30 samples is then -1.02 and -1.34 mV at 0.6 and 0.15 V, with sigmas of
-5.06 and 5.77 mV. A second drop at x = -9 um, beside the DN link, to mirror the first gave -0.015 mV at tt and Vcm 0.6
-V and -0.16 and -0.28 mV at fast and 0.6 and 0.15 V, but put 3.3 fF more on STOP, and the analog power at tt rose from
-148.84 to 150.33 uW, over its 150 uW limit. The mirrored drop is not landed for its power, and the shielded one
-because with the offset gone the model misreads levels at tt that the transistors read right, so that code_mismatches,
-met there, misses (Logic interface, attempt 7).
+reads the search's step (figures of the design review, DR30; this entry's own runs follow). STOP's drop to the kick
+capacitors runs in metal2 at x = 9 um, 1 um from the DP link, so the extraction puts 0.81 fF from STOP on DP and 0.15
+fF on DN, and STOP's edge at the cut couples five times as much charge onto DP as onto DN. In the converter this
+offset puts some of the ten conversion levels, each a quarter LSB from a transition, at the comparator's trip (Logic
+interface). Moved to x = 11 um, outside the VSS shield at x = 10 um, the drop leaves 0.15 fF on DN and 0.17 fF on DP
+(`signoff run signoff/comparator_core.toml --only drc,lvs,pex`, DRC and LVS clean, same area), and with mismatch off
+(`signoff sim signoff/wimsar.toml offset --corner C --samples 0 --at vcm=V`) the offset reads -0.28 and -0.45 mV at tt
+and Vcm 0.6 and 0.15 V, -0.16 mV at slow and 0.6 V, and -0.69 and -0.89 mV at fast and 0.6 and 0.15 V. At fast the
+mean of 30 samples is then -1.02 and -1.34 mV at 0.6 and 0.15 V, with sigmas of 5.06 and 5.77 mV. A second drop at x =
+-9 um, beside the DN link, to mirror the first gave -0.015 mV at tt and Vcm 0.6 V and -0.16 and -0.28 mV at fast and
+0.6 and 0.15 V, but put 3.3 fF more on STOP, and the analog power at tt rose from 148.84 to 150.33 uW, over its 150 uW
+limit. The mirrored drop is not landed for its power, and the shielded one because with the offset gone the model
+misreads levels at tt that the transistors read right, so that code_mismatches, met there, misses (Logic interface,
+attempt 7).
 
 **Quad tracks unequal to the tail.** With the drain tracks of the quad ordered DN, DP, TAIL, DP, DN, both DP tracks
 lay next to TAIL, and DP had 8.67 fF to TAIL against 5.91 fF for DN. The order is now DP, DN, TAIL, DP, DN, with
