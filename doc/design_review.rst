@@ -357,5 +357,5 @@ into the conversion's own sequence and brought CI back to its half hour.
        aim, on a machine on which the unchanged model_sndr runs took 1.4 times as long as in the earlier 24.4-minute
        run. The spec rows took 228 core-minutes: model_sndr 57 for nine runs, offset_shift 54, offset 43,
        conversion 42 for three, decision 8, the rest 24. The three faults took 100 s with patch, build and rerun.
-       A later clean clone of 23c93ca, with the same decks and values, took 44.5 minutes and 319 core-minutes, each
-       bench 1.2 to 1.8 times as long, over both aims.
+       The latest clean clone, of 3850763, with the same decks and values, took 43.8 minutes and 315 core-minutes,
+       each bench 1.1 to 1.7 times as long, over both aims.

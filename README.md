@@ -59,40 +59,41 @@ cell alone, and both end SIGNOFF PASS.
 
 ### Run times
 
-The latest clean-clone `.ci/run`, on commit 23c93ca, whose decks, cells and figures are those of 5f224b9 (its values
-file is identical), took 44.5 minutes on 8 cores (`make test` 2665 s) and 319 core-minutes, over the 30-minute and
+The latest clean-clone `.ci/run`, on commit 3850763, whose decks, cells and figures are those of 5f224b9 (its values
+file is identical), took 43.8 minutes on 8 cores (`make test` 2628 s) and 315 core-minutes, over the 30-minute and
 200 core-minute aims. The same decks took 32.1 minutes and 228 core-minutes on 5f224b9 a few hours earlier, so the
-machine ran about 1.4 times slower this time (model_sndr 90.1 against 56.7 core-minutes). The measurement tests run
+machine ran about 1.4 times slower this time (model_sndr 89.4 against 56.7 core-minutes). The measurement tests run
 first, then the two drawn cells' configurations, then signoff/wimsar.toml. Each bench's core-minutes below are the
-sums of its runs' lengths in the 23c93ca run (`python3 doc/bench_times.py build/signoff/wimsar`), with every core
+sums of its runs' lengths in the 3850763 run (`python3 doc/bench_times.py build/signoff/wimsar`), with every core
 busy:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| model_sndr | 9 | 90.1 |
-| conversion | 3 | 66.4 |
-| offset_shift | 90 | 65.3 |
-| offset | 180 | 53.0 |
-| decision | 30 | 9.6 |
-| power | 1 | 8.9 |
-| switch | 4 | 5.0 |
-| dac_settle | 3 | 4.8 |
+| model_sndr | 9 | 89.4 |
+| conversion | 3 | 63.8 |
+| offset_shift | 90 | 60.9 |
+| offset | 180 | 55.9 |
+| decision | 30 | 10.8 |
+| power | 1 | 8.7 |
+| switch | 4 | 6.0 |
+| dac_settle | 3 | 4.4 |
 | track | 4 | 3.8 |
-| model_dnl | 6 | 3.2 |
-| energy | 2 | 3.1 |
-| cdac | 3 | 2.2 |
-| logic_flow | 1 | 2.0 |
-| cutoff | 12 | 0.9 |
+| energy | 2 | 3.6 |
+| model_dnl | 6 | 2.9 |
+| logic_flow | 1 | 2.4 |
+| cdac | 3 | 1.5 |
+| cutoff | 12 | 0.8 |
 | noise, logic_bench, logic_reset | 8 | 0.1 |
-| all | 356 | 318.6 |
+| all | 356 | 315.0 |
 
-The three planted faults of signoff/wimsar.toml took 124 s together in that run (100 s on 5f224b9). In the 5f224b9
-run a model_sndr or conversion run spent about 5 to 6 minutes of one core on its block runs (the sequence and kick
-benches most of it, the cdac, on-resistance, noise and units decks the rest), and a conversion run 8 to 9 more on its
-ten transistor conversions. The energy bench searches the comparator's trip on its floating-plate fixture before its
-energy run, which takes it from a few seconds to about a minute a common mode. Earlier clean-clone runs took 65 and 121 minutes on two machines, before the
-transistor conversions ran once a corner, the model's block runs were cut to what the model reads, the DAC fault
-moved to a model figure and the floating-plate trials took 200 ps steps (doc/failures.md, Benches).
+The three planted faults of signoff/wimsar.toml took 108 s together in that run (100 s on 5f224b9). In the 5f224b9 run
+a model_sndr or conversion run spent about 5 to 6 minutes of one core on its block runs (the sequence and kick benches
+most of it, the cdac, on-resistance, noise and units decks the rest), and a conversion run 8 to 9 more on its ten
+transistor conversions. The energy bench searches the comparator's trip on its floating-plate fixture before its
+energy run, which takes it from a few seconds to about a minute a common mode. Earlier clean-clone runs took 65 and
+121 minutes on two machines, before the transistor conversions ran once a corner, the model's block runs were cut to
+what the model reads, the DAC fault moved to a model figure and the floating-plate trials took 200 ps steps
+(doc/failures.md, Benches).
 
 ## Blocks
 
